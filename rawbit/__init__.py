@@ -1,0 +1,1 @@
+"""rawbit-keeper measurement code and model."""

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=WLW dir=in}
+T {WLW} -75 -6 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=WLR dir=in}
+T {WLR} -75 14 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=DT dir=in}
+T {DT} -75 34 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=DF dir=in}
+T {DF} -75 54 0 0 0.2 0.2 {}
+L 7 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=QT dir=inout}
+T {QT} 75 74 0 1 0.2 0.2 {}
+L 7 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=QF dir=inout}
+T {QF} 75 94 0 1 0.2 0.2 {}
+L 7 80 120 100 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=VG dir=inout}
+T {VG} 75 114 0 1 0.2 0.2 {}
+L 7 80 140 100 140 {}
+B 5 97.5 137.5 102.5 142.5 {name=VDDM dir=inout}
+T {VDDM} 75 134 0 1 0.2 0.2 {}
+L 7 80 160 100 160 {}
+B 5 97.5 157.5 102.5 162.5 {name=VSS dir=inout}
+T {VSS} 75 154 0 1 0.2 0.2 {}
+T {@symname} -80 -40 0 0 0.3 0.3 {}
+T {@name} -80 185 0 0 0.2 0.2 {}

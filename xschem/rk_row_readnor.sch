@@ -1,0 +1,89 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=B}
+C {devices/opin.sym} -200 -120 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} -200 -80 0 0 {name=p4 lab=VDDM}
+C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
+T {series pair into VG gate} 80 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M2
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDDM}
+T {series pair into VG gate} 400 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l9 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l10 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {falls at read end} 720 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l14 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {falls at read end} 1040 60 0 0 0.2 0.2 {}
+T {Late input B on the output-side PMOS; A (row_bar) is settled before a read.} -200 120 0 0 0.25 0.25 {}
