@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 TB_LIB := build/tb/rk_bench.so
 TB_SOURCES := $(wildcard benches/tb/*.sv benches/tb/*.v) rtl/rk_ctrl.sv
 
-.PHONY: all netlists tb macro unit test signoff ic clean
+.PHONY: all netlists tb macro unit test signoff ic plots clean
 
 # MAIN JOB
 all: macro
@@ -52,3 +52,8 @@ test: netlists tb unit signoff
 
 clean:
 	rm -rf build
+
+# DATASHEET TRANSIENTS
+plots: netlists
+	signoff sim signoff/rawbit.toml waves --corner tt --out build/waves
+	$(PYTHON) docs/plots.py build/waves/spec/waves/tt

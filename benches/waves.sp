@@ -11,6 +11,8 @@
 .include $ROOT/spice/rk_rowdec.spice
 
 * Column 4 of word 5 (row 5, the second cell of the first quad) holds 0 and is written 1.
+* The operating point can leave a cell at 1.8 V metastable, so this one starts from .ic.
+.ic v(xmacro.xcol4.xquad1.x1.t)=0 v(xmacro.xcol4.xquad1.x1.f)={vddm}
 .save v(xmacro.wlw5) v(xmacro.xcol4.dt) v(xmacro.xcol4.df)
 .save v(xmacro.xcol4.xquad1.x1.t) v(xmacro.xcol4.xquad1.x1.f)
 .save v(xmacro.xcol4.qt) v(xmacro.xcol4.qf) v(xmacro.xcol4.xslice.sq0) v(xmacro.xcol4.xslice.sq1)

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {minimum: no contention (paper 3.3)} 260 -10 0 0 0.25 0.25 {}
+T {minimum: no contention (16T cell paper, section 3.3)} 260 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 110 0 0 {name=M2
 L=0.15
 W=0.42
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 80 220 0 0 {name=l9 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 120 190 0 1 {name=l10 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l11 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {minimum: no contention (paper 3.3)} 260 210 0 0 0.25 0.25 {}
+T {minimum: no contention (16T cell paper, section 3.3)} 260 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=M4
 L=0.15
 W=0.42

@@ -66,3 +66,41 @@ fan-out. WLE now goes through its own two-stage buffer, rk_row_buffer.
 ## rk_rowdec: WLR too close behind VG
 With line-driver PMOS of 3 um WLR rose 0.176 ns after VG at tt, near the 0.2 ns that
 keeps the two moving together. At 6 um the gap is 0.101 ns.
+
+## Bench: .if in a deck breaks the kit's parameters
+The whole-macro deck chose the mode bit with `.if (mode == 1)`. Under signoff ngspice
+then stopped with undefined kit parameters (crdlp1 and the like). The mode bit now comes
+from a level source through an adc_bridge.
+
+## Bench: 512 .ic lines made the operating point slow
+The standby and energy benches first started the array from an .ic line for each
+storage node. The operating point then took 194 s against 4 s without them, and a read
+of 50 ns took 330 s in all. The cells now start from the operating point (the energy
+bench writes its word before reading it); only the droop bench, with two columns, keeps
+.ic lines.
+
+## Bench: a negative droop
+The first droop bench measured the fall below VDDM, which came out at -1.7% at tt: the
+precharge turning off lifts the rail about 19 mV above VDDM. signoff fails a figure
+that meets its limit only by being negative, so the droop is now the larger of the fall
+below VDDM and the fall from the rail's level when the window opens.
+
+## Bench: an access measure that voided the run
+The first access measure took each DO bit's crossing with TRIG/TARG. A bit that never
+moves made the measure fail and voided the run, which a planted fault must not do. The
+access time now comes from the integral of a signal that is 1 once every bit has
+crossed, so a bit that never moves gives the whole window as the figure.
+
+## Simulation: Gear integration
+method=gear removed the ringing that trapezoidal integration shows on DO after a read,
+but made the fast access bench four times slower (284 s against 70 s) and moved its
+figure by 7%. The benches keep the default trapezoidal method. The ringing goes on for
+several periods in a circuit with no inductance, so we take it as numerical.
+
+## Bench: cells metastable after the operating point at 1.8 V
+Without .ic lines, the operating point at VDDM 1.8 V leaves some cells with T and F at
+about 0.82 V. The first datasheet transient showed such a cell settling when DT rose,
+before its word line did, which is no write at all. Every bench that reads a word
+writes it first, so no figure rested on such a cell; the transient bench now starts
+the cell it shows from .ic. At 1.0 V the cells settled to T low, and the standby figure
+(10.4 nA) shows no crowbar current.
