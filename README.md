@@ -114,8 +114,8 @@ the list of open items in signoff/pending, which `make test` prints.
 
 One whole-macro run holds about 6,000 devices and takes 4.6 GB of memory, so signoff
 runs four at a time (`JOBS ?= 4` in the Makefile; five would not fit in 24 GB). Measured
-at tt, four runs sharing the machine: macro_fast (1.36 us) 838 s, macro_low (6.0 us)
-901 s, from the ngspice logs of the run above. The whole signoff run took 50 minutes of
+at tt, four runs sharing the machine, each on one thread: macro_fast (1.36 us) 838 s
+and macro_low (6.0 us) 901 s of elapsed time, from the ngspice logs of the run above. The whole signoff run took 50 minutes of
 wall time and 186 minutes of CPU on 8 cores; CI's own wall time is printed at the end of
 .ci/run.
 
