@@ -116,8 +116,9 @@ One whole-macro run holds about 6,000 devices and takes 4.6 GB of memory, so sig
 runs four at a time (`JOBS ?= 4` in the Makefile; five would not fit in 24 GB). Measured
 at tt, four runs sharing the machine, each on one thread: macro_fast (1.36 us) 838 s
 and macro_low (6.0 us) 901 s of elapsed time, from the ngspice logs of the run above. The whole signoff run took 50 minutes of
-wall time and 186 minutes of CPU on 8 cores; CI's own wall time is printed at the end of
-.ci/run.
+wall time and 186 minutes of CPU on 8 cores. `.ci/run` on a clean clone with an empty
+HOME took 3,285 s (55 minutes) on the same 8-core machine, over the 45 minutes aimed at
+and inside CI's limit of 120; it prints its wall time at the end.
 
 ## Documents
 
