@@ -102,5 +102,6 @@ Without .ic lines, the operating point at VDDM 1.8 V leaves some cells with T an
 about 0.82 V. The first datasheet transient showed such a cell settling when DT rose,
 before its word line did, which is no write at all. Every bench that reads a word
 writes it first, so no figure rested on such a cell; the transient bench now starts
-the cell it shows from .ic. At 1.0 V the cells settled to T low, and the standby figure
-(10.4 nA) shows no crowbar current.
+the cell it shows from .ic. At 1.0 V the two cells read back from the operating point
+had settled to T low, and the standby figure (10.4 nA) leaves no room for the crowbar
+current of a metastable cell.
