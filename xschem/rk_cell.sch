@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=WLW}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l18 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l19 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 sig_type=std_logic lab=VDDM}
-T {minimum: write margin 445 mV at tt 0.95 V} 1160 -10 0 0 0.25 0.25 {}
+T {minimum: the weaker the cut supply, the easier the write} 1160 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 110 0 0 {name=M6
 L=0.15
 W=0.42
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 980 110 0 0 {name=l21 sig_type=std_logic lab=WLW}
 C {devices/lab_pin.sym} 1020 80 0 1 {name=l22 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 1020 140 0 1 {name=l23 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 1020 110 0 1 {name=l24 sig_type=std_logic lab=VDDM}
-T {minimum: write margin 445 mV at tt 0.95 V} 1160 100 0 0 0.25 0.25 {}
+T {minimum: the weaker the cut supply, the easier the write} 1160 100 0 0 0.25 0.25 {}
 T {SUPPLY HELD BY DATA} 1800 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M11
 L=0.15
@@ -171,7 +171,7 @@ T {minimum: F to 90% in 9.8 ns at sf_cold 0.95 V} 2060 100 0 0 0.25 0.25 {}
 T {WRITE DISCHARGE} 2700 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M7
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,10 +187,10 @@ C {devices/lab_pin.sym} 2780 0 0 0 {name=l33 sig_type=std_logic lab=WLW}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l34 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l35 sig_type=std_logic lab=WRITE_F}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {minimum: nothing to overpower} 2960 -10 0 0 0.25 0.25 {}
+T {2 x minimum: write margin 320 mV, lowest of 30 at fs_hot 0.95 V} 2960 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 110 0 0 {name=M9
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,10 +206,10 @@ C {devices/lab_pin.sym} 2780 110 0 0 {name=l37 sig_type=std_logic lab=DT}
 C {devices/lab_pin.sym} 2820 80 0 1 {name=l38 sig_type=std_logic lab=WRITE_F}
 C {devices/lab_pin.sym} 2820 140 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 110 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {minimum: nothing to overpower} 2960 100 0 0 0.25 0.25 {}
+T {2 x minimum: write margin 320 mV, lowest of 30 at fs_hot 0.95 V} 2960 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 220 0 0 {name=M8
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,10 +225,10 @@ C {devices/lab_pin.sym} 2780 220 0 0 {name=l41 sig_type=std_logic lab=WLW}
 C {devices/lab_pin.sym} 2820 190 0 1 {name=l42 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 2820 250 0 1 {name=l43 sig_type=std_logic lab=WRITE_T}
 C {devices/lab_pin.sym} 2820 220 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {minimum: nothing to overpower} 2960 210 0 0 0.25 0.25 {}
+T {2 x minimum: write margin 320 mV, lowest of 30 at fs_hot 0.95 V} 2960 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 330 0 0 {name=M10
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 2780 330 0 0 {name=l45 sig_type=std_logic lab=DF}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l46 sig_type=std_logic lab=WRITE_T}
 C {devices/lab_pin.sym} 2820 360 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {minimum: nothing to overpower} 2960 320 0 0 0.25 0.25 {}
+T {2 x minimum: write margin 320 mV, lowest of 30 at fs_hot 0.95 V} 2960 320 0 0 0.25 0.25 {}
 T {READ STACKS} 3600 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=M14
 L=0.15
