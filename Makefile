@@ -56,4 +56,4 @@ clean:
 # DATASHEET TRANSIENTS
 plots: netlists
 	signoff sim signoff/rawbit.toml waves --corner tt --out build/waves
-	$(PYTHON) docs/plots.py build/waves/spec/waves/tt
+	$(PYTHON) doc/plots.py build/waves/spec/waves/tt

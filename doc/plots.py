@@ -1,4 +1,4 @@
-"""Datasheet transients from the waves bench: python3 docs/plots.py RUN_FOLDER."""
+"""Datasheet transients from the waves bench: python3 doc/plots.py RUN_FOLDER."""
 
 import os
 import sys
@@ -50,7 +50,7 @@ def figure(time, columns, panels, title, path, note):
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: docs/plots.py RUN_FOLDER (the waves bench's tt folder)")
+        raise SystemExit("usage: doc/plots.py RUN_FOLDER (the waves bench's tt folder)")
     folder = sys.argv[1]
     time, columns = load(os.path.join(folder, "waves.txt"))
     note = "schematic, tt, VDDM = VDDL = 1.8 V; signoff sim signoff/rawbit.toml waves --corner tt"

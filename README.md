@@ -103,7 +103,7 @@ Verilator builds the bench for d_cosim into build/tb.
     make test     # what CI runs: build, unit tests, then signoff run on every configuration in signoff/
 
 Other targets: `make netlists`, `make tb`, `make unit`, `make signoff`, `make plots` (the
-datasheet transients in docs/), `make ic` (the droop bench's initial conditions).
+datasheet transients in doc/), `make ic` (the droop bench's initial conditions).
 
 The project needs `signoff`, the sign-off command installed on these machines, with
 ngspice 45, xschem, Verilator and the sky130A kit under $PDK_ROOT. Only a run whose last
@@ -123,5 +123,5 @@ and inside CI's limit of 120; it prints its wall time at the end.
 ## Documents
 
 - doc/design_review.rst: the review of the plan, each finding with the run that answers it.
-- docs/design-notes.md: design failures met on the way, with cause and fix.
-- docs/write_tt.png, docs/read_tt.png: a fast-mode write and read at tt (schematic).
+- doc/design-notes.md: design failures met on the way, with cause and fix.
+- doc/write_tt.png, doc/read_tt.png: a fast-mode write and read at tt (schematic).

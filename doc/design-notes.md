@@ -105,3 +105,13 @@ writes it first, so no figure rested on such a cell; the transient bench now sta
 the cell it shows from .ic. At 1.0 V the two cells read back from the operating point
 had settled to T low, and the standby figure (10.4 nA) leaves no room for the crowbar
 current of a metastable cell.
+
+## rk_cell: write margin 221 mV at fs_hot
+The lowest of 30 mismatch samples at fs_hot (slow NMOS, fast PMOS, 70 C, VDDM 0.95 V)
+was 221 mV against the specification's 200 mV, too little room for a 256-cell array.
+The write discharge NMOS (M7 to M10, two in series on each side) fought a fast supply
+PMOS with minimum widths. They are 0.84 um now, twice minimum: the lowest sample is
+320 mV at fs_hot, 379 mV at ss_cold, and hold SNM is unchanged (212 mV at fs_hot), since
+the discharge stacks are off in hold. A longer cut PMOS (M5, M6 at L = 0.3 um) alone
+gave 274 mV at fs_hot but left ss_cold at 235 mV, so it was not kept. Runs:
+`signoff sim signoff/rawbit.toml wm --corner C` and `snm`, schematic, 30 samples.
