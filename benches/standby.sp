@@ -27,9 +27,15 @@ xload do0 do1 do2 do3 do4 do5 do6 do7 do8 do9 do10 do11 do12 do13 do14 do15 vddl
 
 * The current is taken from a transient after the array has settled: an operating
 * point alone can leave cells or latches metastable. The cells start from the operating
-* point, which is quick here, where 512 .ic lines cost minutes.
+* point, which is quick here, where 512 .ic lines cost minutes; at 1.0 V it leaves every
+* cell resolved, and unresolved_cells holds that. A start from a VDDM ramp was not kept:
+* its idle current was still falling 3 us later.
 .save i(vddm)
 .tran 1n 2u 0 20n
 .meas tran i_avg AVG i(vddm) FROM=1u TO=2u
 .meas tran i_standby_na param='-i_avg*1e9'
+
+* CELLS AT THE WINDOW'S START
+.param t_cells=1u
+.include $ROOT/benches/inc/unresolved.spice
 .end

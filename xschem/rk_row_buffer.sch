@@ -50,7 +50,7 @@ T {half of P} 400 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M3
 L=0.15
 W=10
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l10 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l11 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {16 NAND inputs at 0.95 V} 720 60 0 0 0.2 0.2 {}
+T {16 NAND inputs at 0.95 V, 5 fingers of 2 um, within the row pitch} 720 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4
 L=0.15
 W=3
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,4 +84,4 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l14 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {16 NAND inputs, 115 fF} 1040 60 0 0 0.2 0.2 {}
+T {16 NAND inputs, 115 fF, 2 fingers of 1.5 um, within the row pitch} 1040 60 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 -80 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
 L=0.15
 W=16
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {twice N, ends the read} 80 60 0 0 0.2 0.2 {}
+T {twice N, ends the read, 8 fingers of 2 um, within the row pitch} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2
 L=0.15
 W=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,4 +46,4 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {16 read NOR inputs, 250 fF} 400 60 0 0 0.2 0.2 {}
+T {16 read NOR inputs, 250 fF, 4 fingers of 2 um, within the row pitch} 400 60 0 0 0.2 0.2 {}

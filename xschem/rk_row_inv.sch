@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 -80 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
 L=0.15
 W=3
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {row_bar rise at 0.95 V} 80 60 0 0 0.2 0.2 {}
+T {row_bar rise at 0.95 V, 2 fingers of 1.5 um, within the row pitch} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2
 L=0.15
 W=1.5

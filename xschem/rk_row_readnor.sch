@@ -13,7 +13,7 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
 L=0.15
 W=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,11 +28,11 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {series pair into VG gate} 80 60 0 0 0.2 0.2 {}
+T {series pair into VG gate, 4 fingers of 2 um, within the row pitch} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M2
 L=0.15
 W=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDDM}
-T {series pair into VG gate} 400 60 0 0 0.2 0.2 {}
+T {series pair into VG gate, 4 fingers of 2 um, within the row pitch} 400 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3
 L=0.15
 W=1

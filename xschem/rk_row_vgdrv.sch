@@ -31,7 +31,7 @@ T {VG back to VDDM, 35 fF} 80 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2
 L=0.15
 W=24
-nf=1
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,5 +46,5 @@ C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {1.6 mA at 61 mV, tt} 400 60 0 0 0.2 0.2 {}
+T {1.5 mA at 61 mV, tt, 12 fingers of 2 um, within the row pitch} 400 60 0 0 0.2 0.2 {}
 T {M2 is the only pull-down of VG: it sinks the read current of all 16 cells of the row.} -200 120 0 0 0.25 0.25 {}
