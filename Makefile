@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 TB_LIB := build/tb/rk_bench.so
 TB_SOURCES := $(wildcard benches/tb/*.sv benches/tb/*.v) rtl/rk_ctrl.sv
 
-.PHONY: all netlists tb macro unit test signoff ic plots clean
+.PHONY: all netlists tb macro unit test signoff ic plots clean layout layout-plot
 
 # MAIN JOB
 all: macro
@@ -37,18 +37,39 @@ $(TB_LIB): $(TB_SOURCES) benches/tb/build.sh
 
 ic:
 	$(PYTHON) benches/gen_ic.py
+	$(PYTHON) benches/gen_unresolved.py
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_LEAVES := rk_cell rk_pre rk_wdrv rk_sense rk_lvlup
+
+layout: build/layout/rk_slice.gds build/layout/rk_slice_schematic.spice
+
+build/layout/rk_slice.gds: layout/rk_slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rk_slice.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# The slice's schematic for LVS: its leaves' netlists, then the slice itself.
+build/layout/rk_slice_schematic.spice: spice/rk_slice.spice $(addprefix build/xschem/,$(addsuffix .spice,$(SLICE_LEAVES)))
+	@mkdir -p build/layout
+	cat $(filter build/xschem/%,$^) spice/rk_slice.spice > $@
+
+layout-plot: build/layout/rk_slice.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/rk_slice.gds doc/slice_layout.png
 
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The open list is printed whatever the verdict, and the verdict is kept.
-signoff: netlists tb
+signoff: netlists tb layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlists tb unit signoff
+test: netlists tb layout unit signoff
 
 clean:
 	rm -rf build
@@ -57,3 +78,45 @@ clean:
 plots: netlists
 	signoff sim signoff/rawbit.toml waves --corner tt --out build/waves
 	$(PYTHON) doc/plots.py build/waves/spec/waves/tt
+
+# CROSSINGS AND MODE CHANGE (outside CI, recorded in doc/crossings.md)
+# Each block's shortest bench at the crossings of the specification's ranges, one signoff
+# run per crossing; the cell benches keep their rows' 30 samples, the column benches run
+# without mismatch.
+.PHONY: crossings crossing-runs mode-change
+CROSS_JOBS ?= 4
+CROSS_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+CROSS_TEMPS := 0 70
+CROSS_VDDL := 1.62 1.98
+# $(call cross_supplies,BENCH,VDDM VALUES,VDDM PARAMETER)
+cross_supplies = $(foreach c,$(CROSS_CORNERS),$(foreach t,$(CROSS_TEMPS),$(foreach v,$(CROSS_VDDL),\
+	$(foreach m,$(2),$(1)+$(c)+temp_$(t)+vdd_$(v)+$(3)_$(m)))))
+CROSS_RUNS := $(call cross_supplies,column_low,0.95 1.05,vddm_lo) \
+	$(call cross_supplies,column_fast,1.62 1.98,vddm_hi) \
+	$(foreach b,wm snm,$(foreach c,$(CROSS_CORNERS),$(foreach t,$(CROSS_TEMPS),$(b)+$(c)+temp_$(t)))) \
+	$(call cross_supplies,lvlup_hold,0.95 1.05 1.62 1.98,vddm_lo)
+
+crossings: netlists layout
+	rm -rf build/crossings
+	$(MAKE) -j $(CROSS_JOBS) crossing-runs
+	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md
+
+crossing-runs: $(addprefix build/crossings/,$(addsuffix .status,$(CROSS_RUNS)))
+
+# The name holds BENCH+CORNER+NAME_VALUE...; a missed row is recorded, not fatal, and
+# crossings.py fails on a run that left no table.
+build/crossings/%.status:
+	@mkdir -p build/crossings
+	@set -- $$(echo '$*' | tr '+' ' '); bench=$$1; corner=$$2; shift 2; at=""; \
+	for setting in "$$@"; do at="$$at --at $${setting%_*}=$${setting##*_}"; done; \
+	case $$bench in column_*) samples="--samples 0";; *) samples="";; esac; \
+	echo "signoff sim $$bench --corner $$corner$$at $$samples"; \
+	signoff sim signoff/rawbit.toml $$bench --corner $$corner $$at $$samples -j 1 \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
+
+# The whole macro through a mode change at tt; doc/crossings.md is written again from
+# both targets' runs, so make crossings must have run first.
+mode-change: netlists tb layout
+	signoff sim signoff/rawbit.toml mode_change --corner tt -j 1 --out build/mode_change \
+		> build/mode_change.log 2>&1; echo $$? > build/mode_change.status
+	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md

@@ -1,0 +1,12 @@
+* column_fast: one column with its row decoder, writes and reads both values in the fast mode
+
+.param vddm={vddm_hi} tmax=0.5n
+.param su=1 wl=1 wh=1 ra=1 re=2 rl=1 pc=1
+.include $ROOT/benches/inc/column.spice
+.include $ROOT/benches/inc/rk_loadcol.spice
+.include $ROOT/benches/inc/rk_drive.spice
+.include $ROOT/spice/rk_column.spice
+.include $ROOT/spice/rk_slice.spice
+.include $ROOT/spice/rk_quad.spice
+.include $ROOT/spice/rk_rowdec.spice
+.end

@@ -115,3 +115,93 @@ PMOS with minimum widths. They are 0.84 um now, twice minimum: the lowest sample
 the discharge stacks are off in hold. A longer cut PMOS (M5, M6 at L = 0.3 um) alone
 gave 274 mV at fs_hot but left ss_cold at 235 mV, so it was not kept. Runs:
 `signoff sim signoff/rawbit.toml wm --corner C` and `snm`, schematic, 30 samples.
+
+## rk_slice layout: first DRC run
+The first drawing of the slice gave 224 errors in Magic's full rules, of four kinds.
+A lone metal1 pad on the first track of a channel, made 0.32 um tall for its minimum
+area, came 0.11 um from the rail, so the first track now sits 0.30 um below the rail's
+edge. The tap contacts under the rails lacked 0.08 um of local interconnect beyond the
+contact (li.5), now drawn. A via1 at the end of a 0.26 um track had no metal1 overlap in
+either direction, so each via1 now gets its own 0.26 um by 0.32 um metal1 pad. The gate
+pads joining the two fingers of the level-up latch's set and reset nmos left a poly
+notch (poly.2), now closed by a bridge as tall as the pads. After these, Magic and the
+kit's KLayout deck report no error, and LVS matches 96 devices and 23 ports.
+
+## rk_slice: access time after extraction
+With the extracted slice in the array, read access at ss_cold, 0 C, fast mode is
+2.01 ns (1.48 ns on the schematic) and 18.0 ns in the low mode (17.7 ns). The drawn
+cell is 10.0 um by 7.28 um, larger than the 7.0 um by 5.0 um that the wire estimates
+assumed: the slice's QT carries 6.7 fF of wiring against the 3.2 fF estimate, and each
+row line 2.1 to 3.1 fF a cell against 1.1 fF. Rows 4 to 15 keep the smaller estimates.
+Runs: `signoff sim signoff/rawbit.toml access_fast --corner ss_cold --at temp=0` and
+`access_low --corner ss_cold`, extracted slice.
+
+## Bench: every cell unresolved at the energy bench's operating point
+At VDDM 1.8 V, tt, the operating point left all 256 cells with |T - F| under half of
+VDDM. The energy bench resolved them only through its own write phase, when WEN rose 20
+ns in, and into states that the data on DT and DF did not set (on the schematic every
+unwritten cell held 0). No cell was still unresolved when the window opened, so the
+figure carried no crowbar current, but it rested on that write phase. VDDM now ramps
+from 0 to 1.8 V in 100 ns with WEN and the data up, and the energy and standby benches
+print unresolved_cells, the cells with |T - F| under half of VDDM as the window opens,
+held to zero by two rows. The energy moved from 3.95 to 4.01 pJ with the schematic slice
+and from 5.21 to 5.31 pJ with the drawn one. A ramp with every data bit at 0, which
+leaves the unwritten cells holding 0 as before, gave 3.99 pJ on the schematic: about
+0.04 pJ comes with the start from a ramp and 0.03 pJ with the state of the 240 unwritten
+cells. We have not traced which nodes carry it. Runs: `signoff sim signoff/rawbit.toml
+energy --corner tt`, schematic and extracted slice.
+
+## Bench: the write drivers do not set a cell's power-up state
+DT and DF held apart through the VDDM ramp were meant to give one inverter of every cell
+the stronger supply through M11 or M12. With WLW low, M5 and M6 already supply both
+inverters, so SF and ST differed by under 1 mV in row 4 of columns 0 and 1 while those
+cells decided (45 to 60 ns into the 100 ns ramp at tt). With the schematic slice every
+cell took its column's data. With the drawn slice rows 4 to 15 powered up holding 1 and
+rows 0 to 2 holding 0, in every column and whatever the data. A 10 ns ramp, with the
+first address change 10 ns after it, left states that changed from row to row, and at
+1.0 V the same start gave other states with TMAX 20 ns than with 2 ns. The ramp
+therefore resolves every cell but does not choose its state, and unresolved_cells is
+what holds the benches to resolved cells.
+
+## Bench: standby from a VDDM ramp still settling
+Started from a 500 ns VDDM ramp to 1.0 V, the standby bench's idle current was still
+falling 3 us later: 14.6 nA over 1.5 to 2 us and 13.5 nA over 2 to 3 us, against 10.5 nA
+from the operating point. The standby bench keeps its start from the operating point,
+which at 1.0 V leaves all 256 cells resolved, and its unresolved_cells row holds that.
+
+## rk_row_*: row drivers drawn as one wide finger
+The row leaves had devices up to 24 um wide as one finger, with junction areas and a
+finger width that no drawn row has. Every device wider than 2 um is now split into
+fingers of at most 2 um (the VG pull-down 12 of 2 um, the read fan-out 8 and 4, the line
+drivers' PMOS 3), with the same total width. In the kit's models the fingered devices
+differ in more than junction area. The VG pull-down carries 1.53 mA at 61 mV at tt (1.59
+mA as one finger), a 16 um PMOS leaks 281 pA at 1.0 V against 161 pA as one finger, and
+standby rose from 10.45 to 13.84 nA. With the drawn slice, read access at ss_cold, 0 C
+went from 2.13 to 2.01 ns in the fast mode and from 19.8 to 18.0 ns in the low mode, and
+the read energy from 5.31 to 5.25 pJ; with the schematic slice the fast access went from
+1.50 to 1.55 ns. The VG driver fault, now one finger of 0.42 um, still gives 6.59 ns
+against the 5 ns limit. Runs: `signoff sim signoff/rawbit.toml access_fast --corner
+ss_cold --at temp=0`, `access_low --corner ss_cold`, `standby --corner tt` and `energy
+--corner tt`.
+
+## Bench: VDDM level bit inverted in the mode-change bench
+The first mode-change bench took an adc_bridge on VDDM at 1.6 V as "VDDM low", but the
+bridge gives 1 above its threshold. Against the behavioural stand-in of the macro the
+checker then counted every read as made at the other mode's VDDM (512 errors) and the
+order of mode and VDDM as broken. The bit is now vddm_fast (VDDM in the fast range) and
+rk_mode_bench inverts it. The stand-in (benches/tb/mode_loopback.sp) then gives 0 errors,
+16 with VDDM lowered before the mode is set, 272 with VDDM never raised, and 32 with one
+DO bit stuck low.
+
+## Column: low-mode access spread under mismatch at ss_cold
+With VDDM 0.95 V and VDDL 1.98 V at ss_cold, the column bench's 30 mismatch samples
+read in 15.7 to 52.5 ns (mean 25.6, sigma 8.8), against 18.8 ns without mismatch; at
+sf_cold they spread only from 11.8 to 15.1 ns. Every sample meets the 100 ns limit and
+reads correctly. The slowest sample (16, reading 0) spends 21.4 ns discharging QT to
+half of VDDM (6.5 ns without mismatch), 20.3 ns more until SQ0 trips, and 5.9 ns in the
+level-up latch, so the spread comes from the cell's minimum read stack at low overdrive
+and the low sense trip point, not from the latch. A log-normal fit of the 30 samples
+reaches 100 ns near 4.5 sigma, which the model's failure estimate must confirm or
+refute; a wider read stack or a higher sense trip point would narrow it. Runs: `signoff
+sim signoff/rawbit.toml column_low --corner ss_cold --at vdd=1.98 --at vddm_lo=0.95`,
+extracted slice, and sample 16 rerun with its deck and more saved nodes.
