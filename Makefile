@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 TB_LIB := build/tb/rk_bench.so
 TB_SOURCES := $(wildcard benches/tb/*.sv benches/tb/*.v) rtl/rk_ctrl.sv
 
-.PHONY: all netlists tb macro unit test signoff ic plots clean layout layout-plot
+.PHONY: all netlists tb macro unit test signoff ic plots clean layout layout-plot extracted runcost
 
 # MAIN JOB
 all: macro
@@ -63,13 +63,41 @@ layout-plot: build/layout/rk_slice.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The open list is printed whatever the verdict, and the verdict is kept.
+# The main configuration takes the four whole-array slots; the others are small and run
+# beside it on two cores. The open list is printed whatever the verdict, and the verdict
+# is kept.
+MAIN_CONFIG := signoff/rawbit.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: netlists tb layout
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config -j $(JOBS) || status=1; done; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j 2 > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run $(MAIN_CONFIG) -j $(JOBS) || status=1; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; cat build/signoff-$${entry##*:}.log; done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlists tb layout unit signoff
+# signoff marks a figure schematic when any cell of its bench is: these benches must
+# still have held the extracted slice in every run.
+EXTRACTED_BENCHES := access_fast access_low droop
+
+extracted:
+	@for bench in $(EXTRACTED_BENCHES); do \
+		runs=$$(ls -d build/signoff/rawbit/spec/$$bench/*/ 2>/dev/null); \
+		[ -n "$$runs" ] || { echo "no $$bench run in build/signoff/rawbit"; exit 1; }; \
+		for run in $$runs; do \
+			grep -q '^\* rk_slice, extracted by Magic' $$run/cells.spice \
+				|| { echo "$$run: the slice was not extracted"; exit 1; }; done; \
+		echo "$$bench: extracted slice in $$(echo $$runs | wc -w) runs"; done
+
+# CPU time and peak memory per bench, from the last signoff run's ngspice logs
+runcost:
+	$(PYTHON) -m rawbit.runcost build/signoff/rawbit
+
+test: netlists tb layout unit signoff extracted
 
 clean:
 	rm -rf build

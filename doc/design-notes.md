@@ -132,7 +132,9 @@ With the extracted slice in the array, read access at ss_cold, 0 C, fast mode is
 2.01 ns (1.48 ns on the schematic) and 18.0 ns in the low mode (17.7 ns). The drawn
 cell is 10.0 um by 7.28 um, larger than the 7.0 um by 5.0 um that the wire estimates
 assumed: the slice's QT carries 6.7 fF of wiring against the 3.2 fF estimate, and each
-row line 2.1 to 3.1 fF a cell against 1.1 fF. Rows 4 to 15 keep the smaller estimates.
+row line 2.1 to 3.1 fF a cell against 1.1 fF. The estimates of rows 4 to 15 in
+rk_column are now scaled from the extraction: 3.0 fF a cell on WLW, 2.2 fF on WLR and
+2.9 fF on VG, and about 0.11 fF/um on each column wire.
 Runs: `signoff sim signoff/rawbit.toml access_fast --corner ss_cold --at temp=0` and
 `access_low --corner ss_cold`, extracted slice.
 
