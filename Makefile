@@ -137,9 +137,10 @@ build/crossings/%.status:
 	@mkdir -p build/crossings
 	@set -- $$(echo '$*' | tr '+' ' '); bench=$$1; corner=$$2; shift 2; at=""; \
 	for setting in "$$@"; do at="$$at --at $${setting%_*}=$${setting##*_}"; done; \
-	case $$bench in column_*) samples="--samples 0";; *) samples="";; esac; \
-	echo "signoff sim $$bench --corner $$corner$$at $$samples"; \
-	signoff sim signoff/rawbit.toml $$bench --corner $$corner $$at $$samples -j 1 \
+	config=signoff/rawbit.toml; samples=""; \
+	case $$bench in column_*) config=signoff/slice.toml; samples="--samples 0";; esac; \
+	echo "signoff sim $$config $$bench --corner $$corner$$at $$samples"; \
+	signoff sim $$config $$bench --corner $$corner $$at $$samples -j 1 \
 		--out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
 
 # The whole macro through a mode change at tt; doc/crossings.md is written again from

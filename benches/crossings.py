@@ -9,7 +9,7 @@ import re
 import sys
 import tomllib
 
-CONFIG = "signoff/rawbit.toml"
+CONFIGS = ["signoff/rawbit.toml", "signoff/slice.toml"]
 
 BLOCKS = {
     "wm": "cell",
@@ -28,14 +28,16 @@ class GatherError(Exception):
     pass
 
 
-def read_rows(config_path):
-    """Row name to (figure, about) from the configuration and what it includes."""
-    with open(config_path, "rb") as handle:
-        config = tomllib.load(handle)
-    specs = list(config.get("spec", []))
-    if "include" in config:
-        with open(config["include"], "rb") as handle:
-            specs += tomllib.load(handle).get("spec", [])
+def read_rows(config_paths):
+    """Row name to (figure, about) from the configurations and what they include."""
+    specs = []
+    for config_path in config_paths:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+        specs += config.get("spec", [])
+        if "include" in config:
+            with open(config["include"], "rb") as handle:
+                specs += tomllib.load(handle).get("spec", [])
     return {spec["name"]: (spec["figure"], spec["about"]) for spec in specs}
 
 
@@ -112,7 +114,7 @@ def gather_run(folder, rows_by_name):
     entries = []
     for row in dict.fromkeys(value["row"] for value in values):
         if row not in rows_by_name:
-            raise GatherError(f"{folder}: row {row} is not in {CONFIG}")
+            raise GatherError(f"{folder}: row {row} is in no configuration")
         figure, about = rows_by_name[row]
         if about not in table:
             raise GatherError(f"{folder}: row {row} is missing from table.md")
@@ -266,7 +268,7 @@ def main(argv):
         return 2
     crossings, mode_change, output = argv[1:]
     try:
-        rows_by_name = read_rows(CONFIG)
+        rows_by_name = read_rows(CONFIGS)
         entries = gather_crossings(crossings, rows_by_name)
         found = gather_mode_change(mode_change)
     except (GatherError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:

@@ -28,5 +28,7 @@ alterparam r_f=1m
 reset
 dc vsweep 0 1 0.004
 wrdata snm_force_f.txt v(xc.t) v(xc.f)
+* time and memory for the run-cost table, which a .control run does not print itself
+rusage
 .endc
 .end

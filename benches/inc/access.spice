@@ -1,5 +1,5 @@
 * Access stimulus: write word 5 with 5A5A and word 10 with A5A5, read 10, then read 5.
-* The last read toggles every DO bit both ways. Needs .params vddm su wl wh ra re rl pc.
+* The last read toggles every DO bit both ways. Needs .params vddm su wl wh ra re rl pc tmax.
 
 .param tc=5n t0=5n tr=100p
 .param w='su+wl+wh' r='ra+re+rl+pc'
@@ -37,7 +37,7 @@ xmacro a0 a1 a2 a3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 w
 xload do0 do1 do2 do3 do4 do5 do6 do7 do8 do9 do10 do11 do12 do13 do14 do15 vddl 0 rk_doload
 
 .save v(re) v(do0) v(do1) v(do2) v(do3) v(do4) v(do5) v(do6) v(do7) v(do8) v(do9) v(do10) v(do11) v(do12) v(do13) v(do14) v(do15)
-.tran 20p {t_end} 0 0.5n
+.tran 20p {t_end} 0 {tmax}
 
 * READ DATA AT EACH SAMPLING EDGE
 .meas tran d1_0 FIND v(do0) AT={t_s1}

@@ -51,4 +51,5 @@ is drawn:
 - Every port is labelled on metal in the top cell, and so are SQ0 and SQ1, which the
   whole-macro checker probes.
 - The quads (rows 4 to 15) are not drawn. Their wire loads in spice/rk_column.spice
-  remain estimates for a 5.0 um by 7.0 um cell, smaller than the drawn 7.28 um by 10.0 um.
+  are estimates scaled from this slice's extraction (per cell 3.0 fF on WLW, 2.2 fF on
+  WLR, 2.9 fF on VG, and about 0.11 fF/um on each column wire).
