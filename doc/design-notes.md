@@ -207,3 +207,12 @@ reaches 100 ns near 4.5 sigma, which the model's failure estimate must confirm o
 refute; a wider read stack or a higher sense trip point would narrow it. Runs: `signoff
 sim signoff/rawbit.toml column_low --corner ss_cold --at vdd=1.98 --at vddm_lo=0.95`,
 extracted slice, and sample 16 rerun with its deck and more saved nodes.
+
+## Benches: a coarse TMAX moved the low-mode access figure
+To shorten CI, the low-mode access and column decks were run with TMAX 2.5 ns. The read
+access comes from the integral of a step (all DO bits settled) over the window, and
+with 2.5 ns steps that integral moved by about a step: read_access_low at ss_cold went
+from 18.9 ns to 17.9 ns and the skew row from 18.8 ns to 19.0 ns between two runs of
+the same circuit. Both decks are back at their earlier TMAX (0.5 ns for the whole
+array, 1 ns for the column); CI stays within its time because the column rows run in
+the slice's configuration beside the main one.
