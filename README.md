@@ -149,26 +149,29 @@ failed is on the list of open items in signoff/pending, which `make test` prints
 One whole-macro run holds about 6,000 devices and takes 4.6 GB of memory, so
 signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would not
 fit in 24 GB). signoff/slice.toml, whose column runs take 1.3 GB each, runs beside it on
-two cores. The run of the Results above took 3,484 s (58 minutes) of wall time with the
-column rows still in it; its ngspice logs give, per bench (CPU of the analyses, peak
-program size):
+two cores. `.ci/run` on a clean clone with an empty HOME took 2,832 s (47 minutes) of
+wall time on this 8-core machine (2026-12-23, commit 264b5b8, inside the 60 minutes
+aimed at): rawbit.toml's signoff run 46 minutes, slice.toml's 16 minutes beside it. CI
+prints the table below at its end (`make runcost`), from the ngspice logs of the main
+configuration's runs (CPU of the analyses; peak program size):
 
-| bench | runs | CPU, min | peak memory, GB |
-|---|---|---|---|
-| macro_low | 6 | 95.7 | 4.60 |
-| macro_fast | 5 | 79.3 | 4.60 |
-| column_low | 61 | 11.4 | 1.33 |
-| column_fast | 61 | 8.8 | 1.33 |
-| access_fast | 12 | 7.2 | 4.12 |
-| access_low | 7 | 7.2 | 4.12 |
-| energy | 1 | 0.5 | 4.12 |
-| wm | 150 | 0.3 | 0.05 |
-| standby | 1 | 0.2 | 4.12 |
-| droop | 1 | 0.1 | 0.90 |
-| lvlup_hold | 2 | 0.0 | 0.05 |
+| bench | runs | CPU, min | longest run, min | peak memory, GB |
+|---|---|---|---|---|
+| macro_low | 6 | 87.8 | 15.6 | 4.60 |
+| macro_fast | 5 | 71.2 | 14.9 | 4.60 |
+| access_fast | 12 | 7.2 | 0.9 | 4.12 |
+| access_low | 7 | 4.2 | 0.9 | 4.12 |
+| energy | 1 | 0.6 | 0.8 | 4.12 |
+| wm | 150 | 0.3 | 0.0 | 0.05 |
+| snm | 150 | 0.2 | 0.0 | 0.04 |
+| standby | 1 | 0.2 | 0.4 | 4.12 |
+| droop | 1 | 0.1 | 0.1 | 0.90 |
+| lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
+| all | 335 | 171.7 | | |
 
-The snm bench's logs carried no totals then (its .control block now ends with
-`rusage`). CI prints this table at its end (`make runcost`).
+In that run the low-mode access and column decks had TMAX 2.5 ns; they are back at
+0.5 ns and 1 ns (design notes), which adds about 3 CPU-minutes to access_low and, in
+slice.toml, about 8 to the 122 column runs (1.3 GB each, 0.2 to 0.4 minutes a run).
 
 ## Documents
 
