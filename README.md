@@ -76,7 +76,7 @@ each mode's end of range; the cell margins take the lowest of 30 fixed-seed mism
 samples at every corner. The column rows were in rawbit.toml for that run; they have
 since moved to signoff/slice.toml, where the kit buffers are extracted too. Their
 figures below come from the `signoff run signoff/slice.toml -j 2` of the clean-clone CI
-run of this tree (SIGNOFF PASS), where the nominal tt reads took 1.47 ns and 4.86 ns
+run of this tree (SIGNOFF PASS), where the nominal tt reads took 1.47 ns and 5.69 ns
 (1.45 ns and 5.07 ns in the run above).
 
 The whole-array benches simulate every column's slice from its extracted netlist
@@ -100,7 +100,7 @@ tool item.
 | Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.25 pJ | tt | extracted slice in the schematic array |
 | Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 18.8 ns | ss_cold | project row, as above |
 | Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.44 ns | fs_hot | project row, as above |
-| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 50.9 ns | ss_cold, sample 16 | project row, extracted slice and buffers, schematic column |
+| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 52.5 ns | ss_cold, sample 16 | project row, extracted slice and buffers, schematic column |
 | Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.53 ns | fs_hot, sample 15 | project row, extracted slice and buffers, schematic column |
 | Unresolved cells as the energy and standby windows open | 0 | 0 | tt | project rows |
 | Read-data latch idle 10 us, drift of DO | 10% of VDDL | 0.011% | ff_hot | schematic (project row) |
@@ -108,8 +108,8 @@ tool item.
 Every read of every bench returned its data: the access, column, droop and energy
 benches count read errors as project rows, and all are 0.
 
-The low-mode column reads spread widely under mismatch at ss_cold (from 12.0 to 50.9 ns
-over 30 samples, against 18.8 ns without mismatch): the minimum read stack and the
+The low-mode column reads spread widely under mismatch at ss_cold (up to 52.5 ns over 30
+samples, against 18.8 ns without mismatch): the minimum read stack and the
 sense trip set it, not the latch. The figure is met with room; the model will give the
 tail that 30 samples cannot.
 
