@@ -169,9 +169,10 @@ configuration's runs (CPU of the analyses; peak program size):
 | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
 | all | 335 | 171.7 | | |
 
-In that run the low-mode access and column decks had TMAX 2.5 ns; they are back at
-0.5 ns and 1 ns (design notes), which adds about 3 CPU-minutes to access_low and, in
-slice.toml, about 8 to the 122 column runs (1.3 GB each, 0.2 to 0.4 minutes a run).
+In that run the low-mode access and column decks had TMAX 2.5 ns. They are back at
+0.5 ns and 1 ns (design notes), and a second clean-clone CI of commit e9c5d0b took
+3,152 s (53 minutes): access_low 7.4 CPU-minutes, all benches 192.9, slice.toml 20.5
+minutes beside the main run, every verdict as above.
 
 ## Documents
 
