@@ -9,17 +9,5 @@
 .include $ROOT/spice/rk_slice.spice
 .include $ROOT/spice/rk_quad.spice
 .include $ROOT/spice/rk_rowdec.spice
-* The leaves: signoff drops these copies where it lists a cell itself.
-.include $ROOT/build/xschem/rk_cell.spice
-.include $ROOT/build/xschem/rk_pre.spice
-.include $ROOT/build/xschem/rk_wdrv.spice
-.include $ROOT/build/xschem/rk_sense.spice
-.include $ROOT/build/xschem/rk_row_inv.spice
-.include $ROOT/build/xschem/rk_row_buffer.spice
-.include $ROOT/build/xschem/rk_row_fanout.spice
-.include $ROOT/build/xschem/rk_row_nand2.spice
-.include $ROOT/build/xschem/rk_row_nor2.spice
-.include $ROOT/build/xschem/rk_row_readnor.spice
-.include $ROOT/build/xschem/rk_row_wldrv.spice
-.include $ROOT/build/xschem/rk_row_vgdrv.spice
+.include $ROOT/benches/inc/leaves.spice
 .end
