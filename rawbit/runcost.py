@@ -1,4 +1,6 @@
-"""CPU time and peak memory per bench, from the ngspice logs of one signoff run."""
+"""CPU time and peak memory per bench, from the ngspice logs of one signoff run.
+
+A command bench's run keeps cost.txt (rawbit.cost) in place of one ngspice log."""
 
 import os
 import re
@@ -7,6 +9,7 @@ import sys
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
 PEAK = re.compile(r"^Maximum ngspice program size = +([0-9.eE+-]+) MB", re.MULTILINE)
+COST_NAMES = ("cpu_s", "elapsed_s", "peak_mb")
 
 
 class CostError(Exception):
@@ -31,6 +34,23 @@ def run_cost(path):
     return tuple(figures)
 
 
+def command_cost(path):
+    """(CPU seconds, elapsed seconds, peak MB) of a command bench's cost.txt."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = re.fullmatch(r"(\w+) = ([0-9.eE+-]+)", line.strip())
+            if not match or match.group(1) not in COST_NAMES:
+                raise CostError(f"{path}: unparsed line {line.strip()!r}")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in COST_NAMES if name not in figures]
+    if missing:
+        raise CostError(f"{path}: no {', '.join(missing)}")
+    return tuple(figures[name] for name in COST_NAMES)
+
+
 def bench_costs(folder):
     """{bench: [runs, analysis s, longest elapsed s, peak MB]} under folder/spec."""
     spec = os.path.join(folder, "spec")
@@ -42,10 +62,13 @@ def bench_costs(folder):
         if not os.path.isdir(runs):
             continue
         for run in sorted(os.listdir(runs)):
-            log = os.path.join(runs, run, "run.log")
             if not os.path.isdir(os.path.join(runs, run)):
                 continue
-            analysis, elapsed, peak = run_cost(log)
+            cost = os.path.join(runs, run, "cost.txt")
+            if os.path.isfile(cost):
+                analysis, elapsed, peak = command_cost(cost)
+            else:
+                analysis, elapsed, peak = run_cost(os.path.join(runs, run, "run.log"))
             entry = costs.setdefault(bench, [0, 0.0, 0.0, 0.0])
             entry[0] += 1
             entry[1] += analysis
@@ -57,7 +80,7 @@ def bench_costs(folder):
 
 
 def table(costs):
-    lines = ["| bench | runs | CPU of the analyses, min | longest run, min | peak memory, GB |",
+    lines = ["| bench | runs | CPU, min | longest run, min | peak memory, GB |",
              "|---|---|---|---|---|"]
     for bench, (runs, analysis, longest, peak) in sorted(costs.items()):
         lines.append(f"| {bench} | {runs} | {analysis / 60:.1f} | {longest / 60:.1f} "

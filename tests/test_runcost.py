@@ -63,3 +63,57 @@ def test_crashed_run_among_good_ones_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(CostError, match="no spec folder"):
         bench_costs(str(tmp_path))
+
+
+# COMMAND BENCHES
+def make_command_run(root, bench, run, text):
+    folder = os.path.join(root, "spec", bench, run)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("flow.setup_slack_slow_ns = 1.2\n")
+    with open(os.path.join(folder, "cost.txt"), "w") as handle:
+        handle.write(text)
+
+
+def test_command_bench_cost_beside_ngspice_runs(tmp_path):
+    make_run(tmp_path, "wm", "tt", 1.0, 2.0, 50.0)
+    make_command_run(tmp_path, "model", "tt", "cpu_s = 120.0\nelapsed_s = 90.0\npeak_mb = 4100.0\n")
+    make_command_run(tmp_path, "model", "ss_cold", "cpu_s = 60.0\nelapsed_s = 150.0\npeak_mb = 300.0\n")
+    costs = bench_costs(str(tmp_path))
+    assert costs["model"] == [2, 180.0, 150.0, 4100.0]
+    assert costs["wm"] == [1, 1.0, 2.0, 50.0]
+
+
+def test_command_cost_missing_figure_fails(tmp_path):
+    make_command_run(tmp_path, "flow", "tt", "cpu_s = 10.0\nelapsed_s = 12.0\n")
+    with pytest.raises(CostError, match="no peak_mb"):
+        bench_costs(str(tmp_path))
+
+
+def test_command_cost_garbled_line_fails(tmp_path):
+    make_command_run(tmp_path, "flow", "tt", "cpu_s = ten\nelapsed_s = 12.0\npeak_mb = 1.0\n")
+    with pytest.raises(CostError, match="unparsed"):
+        bench_costs(str(tmp_path))
+
+
+def test_cost_runner_keeps_status_and_writes_figures(tmp_path):
+    import subprocess
+    import sys
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    status = subprocess.call([sys.executable, "-m", "rawbit.cost", "sh", "-c",
+                              "i=0; while [ $i -lt 20000 ]; do i=$((i+1)); done; exit 3"],
+                             env=env, cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert status == 3
+    from rawbit.runcost import command_cost
+    cpu, elapsed, peak = command_cost(str(tmp_path / "cost.txt"))
+    assert 0 < cpu <= elapsed * 1.5 + 0.05
+    assert peak > 0
+
+
+def test_cost_runner_without_run_folder_fails(tmp_path):
+    import subprocess
+    import sys
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    status = subprocess.call([sys.executable, "-m", "rawbit.cost", "true"], env=env,
+                             cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert status != 0
