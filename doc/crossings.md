@@ -120,166 +120,166 @@ nothing to move.
 | level-up latch | lvlup_hold | tt | 70 | 1.62 | 1.98 | lvlup_hold.drift_pct | 0.003517 %, schematic | at most 10 % | yes | build/crossings/lvlup_hold+tt+temp_70+vdd_1.98+vddm_lo_1.62 |
 | level-up latch | lvlup_hold | tt | 70 | 1.98 | 1.62 | lvlup_hold.drift_pct | 0.012 %, schematic | at most 10 % | yes | build/crossings/lvlup_hold+tt+temp_70+vdd_1.62+vddm_lo_1.98 |
 | level-up latch | lvlup_hold | tt | 70 | 1.98 | 1.98 | lvlup_hold.drift_pct | 0.00607 %, schematic | at most 10 % | yes | build/crossings/lvlup_hold+tt+temp_70+vdd_1.98+vddm_lo_1.98 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.423 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.126 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.021 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 0.9996 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.169 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.14 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.253 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 0.8679 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.899 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.422 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.273 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.13 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.663 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.565 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.268 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.058 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.585 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.319 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.383 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.114 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.663 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.238 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.366 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.084 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.851 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.712 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.633 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.163 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.949 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.681 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.489 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.195 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.796 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.47 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.371 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.138 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.448 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.254 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.62 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.355 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.158 ns, extracted rk_slice | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.98 |
-| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.62 | column_low.t_access_ns | 6.174 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.98 | column_low.t_access_ns | 5.852 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.62 | column_low.t_access_ns | 3.829 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.98 | column_low.t_access_ns | 3.603 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.62 | column_low.t_access_ns | 3.614 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.98 | column_low.t_access_ns | 3.457 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.62 | column_low.t_access_ns | 2.665 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.98 | column_low.t_access_ns | 2.482 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.62 | column_low.t_access_ns | 17.09 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.98 | column_low.t_access_ns | 17.41 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.62 | column_low.t_access_ns | 7.175 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.98 | column_low.t_access_ns | 6.943 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.62 | column_low.t_access_ns | 9.728 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.98 | column_low.t_access_ns | 9.48 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.62 | column_low.t_access_ns | 5.299 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.98 | column_low.t_access_ns | 4.684 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.62 | column_low.t_access_ns | 13.42 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.98 | column_low.t_access_ns | 12.11 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.62 | column_low.t_access_ns | 5.819 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.98 | column_low.t_access_ns | 5.522 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.62 | column_low.t_access_ns | 5.215 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.98 | column_low.t_access_ns | 4.372 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.62 | column_low.t_access_ns | 3.469 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.98 | column_low.t_access_ns | 3.404 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.62 | column_low.t_access_ns | 19.73 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.98 | column_low.t_access_ns | 18.82 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.62 | column_low.t_access_ns | 9.058 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.98 | column_low.t_access_ns | 7.697 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.62 | column_low.t_access_ns | 10.9 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.98 | column_low.t_access_ns | 10.06 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.62 | column_low.t_access_ns | 5.854 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.98 | column_low.t_access_ns | 5.814 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.62 | column_low.t_access_ns | 9.985 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.98 | column_low.t_access_ns | 9.686 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.62 | column_low.t_access_ns | 5.556 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.98 | column_low.t_access_ns | 4.417 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.62 | column_low.t_access_ns | 6.512 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.98 | column_low.t_access_ns | 5.462 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_0.95 |
-| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.62 | column_low.t_access_ns | 3.968 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.98 | column_low.t_access_ns | 3.652 ns, extracted rk_slice | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_1.05 |
-| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.497 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.129 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.253 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 0.9818 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.201 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.103 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.064 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 0.8781 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ff | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ff_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.555 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.483 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.315 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.014 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.562 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.488 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.324 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.132 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | fs | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+fs_hot+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.582 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.314 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.41 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.113 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.723 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.237 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.292 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.102 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | sf | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+sf_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.898 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.766 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.577 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.241 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.856 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.692 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.668 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.242 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | ss | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+ss_cold+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.62 | column_fast.t_access_ns | 1.737 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.98 | column_fast.t_access_ns | 1.362 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.62 | column_fast.t_access_ns | 1.455 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.98 | column_fast.t_access_ns | 1.009 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 0 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_0+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.62 | column_fast.t_access_ns | 1.635 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.98 | column_fast.t_access_ns | 1.331 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.62 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.62 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.62 | column_fast.t_access_ns | 1.416 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.62 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.62+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.98 | column_fast.t_access_ns | 1.098 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 5 ns | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_fast | tt | 70 | 1.98 | 1.98 | column_fast.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_fast+tt+temp_70+vdd_1.98+vddm_hi_1.98 |
+| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.62 | column_low.t_access_ns | 6.133 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.98 | column_low.t_access_ns | 5.901 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.62 | column_low.t_access_ns | 3.339 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.98 | column_low.t_access_ns | 3.486 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.62 | column_low.t_access_ns | 3.87 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.98 | column_low.t_access_ns | 3.743 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.62 | column_low.t_access_ns | 3.438 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.98 | column_low.t_access_ns | 2.69 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ff | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ff_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.62 | column_low.t_access_ns | 16.99 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.98 | column_low.t_access_ns | 16.59 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.62 | column_low.t_access_ns | 7.625 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.98 | column_low.t_access_ns | 6.757 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.62 | column_low.t_access_ns | 9.725 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.98 | column_low.t_access_ns | 9.73 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.62 | column_low.t_access_ns | 5.394 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.98 | column_low.t_access_ns | 4.951 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | fs | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+fs_hot+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.62 | column_low.t_access_ns | 13.3 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.98 | column_low.t_access_ns | 12.06 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.62 | column_low.t_access_ns | 5.855 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.98 | column_low.t_access_ns | 5.786 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.62 | column_low.t_access_ns | 5.273 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.98 | column_low.t_access_ns | 4.385 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.62 | column_low.t_access_ns | 3.439 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.98 | column_low.t_access_ns | 3.411 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | sf | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+sf_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.62 | column_low.t_access_ns | 20.21 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.98 | column_low.t_access_ns | 18.49 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.62 | column_low.t_access_ns | 8.601 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.98 | column_low.t_access_ns | 7.832 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.62 | column_low.t_access_ns | 10.93 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.98 | column_low.t_access_ns | 10.04 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.62 | column_low.t_access_ns | 6.351 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.98 | column_low.t_access_ns | 5.516 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | ss | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+ss_cold+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.62 | column_low.t_access_ns | 10.17 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.98 | column_low.t_access_ns | 9.771 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 0 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.62 | column_low.t_access_ns | 5.562 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.98 | column_low.t_access_ns | 4.342 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 0 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_0+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.62 | column_low.t_access_ns | 6.728 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.98 | column_low.t_access_ns | 5.753 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 70 | 0.95 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_0.95 |
+| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.62 | column_low.t_access_ns | 4.275 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.62 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.62+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.98 | column_low.t_access_ns | 3.42 ns, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 100 ns | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_1.05 |
+| column, periphery, row decoder | column_low | tt | 70 | 1.05 | 1.98 | column_low.read_errors | 0 lines, extracted rk_slice, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4 | at most 0 lines | yes | build/crossings/column_low+tt+temp_70+vdd_1.98+vddm_lo_1.05 |
 
 ## Mode change
 
