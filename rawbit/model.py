@@ -1,0 +1,372 @@
+"""Read access and bit-failure model of the macro, fitted per corner from block simulations."""
+
+import json
+import math
+
+MODES = ("fast", "low")
+
+
+class ModelError(Exception):
+    pass
+
+
+# LAWS
+class PowerLaw:
+    """y = k * (V - vt)**a; a delay has a negative a, a current a positive one."""
+
+    def __init__(self, k, vt, a):
+        self.k, self.vt, self.a = k, vt, a
+
+    def __call__(self, volts):
+        if volts <= self.vt:
+            raise ModelError(f"{volts:.3f} V is at or below the fitted threshold {self.vt:.3f} V")
+        return self.k * (volts - self.vt) ** self.a
+
+    @classmethod
+    def fit(cls, volts, values, steps=400):
+        """Least squares in log(y) over vt, with log(k) and a linear for each vt."""
+        points = checked_points(volts, values, least=3)
+        if any(y <= 0 for _, y in points):
+            raise ModelError("a power law needs positive values")
+        lowest = min(v for v, _ in points)
+        best = None
+        for index in range(steps):
+            vt = -0.5 + (lowest - 0.02 + 0.5) * index / steps
+            xs = [math.log(v - vt) for v, _ in points]
+            ys = [math.log(y) for _, y in points]
+            slope, offset = straight_line(xs, ys)
+            error = sum((offset + slope * x - y) ** 2 for x, y in zip(xs, ys))
+            if best is None or error < best[0]:
+                best = (error, math.exp(offset), vt, slope)
+        return cls(best[1], best[2], best[3])
+
+    def to_dict(self):
+        return {"law": "k*(V-vt)^a", "k": self.k, "vt": self.vt, "a": self.a}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data["k"], data["vt"], data["a"])
+
+
+class DelayLaw:
+    """t = t0 + k * (V - vt)**a: a fixed part, and a part that slows as V nears vt."""
+
+    def __init__(self, t0, k, vt, a):
+        self.t0, self.k, self.vt, self.a = t0, k, vt, a
+
+    def __call__(self, volts):
+        if volts <= self.vt:
+            raise ModelError(f"{volts:.3f} V is at or below the fitted threshold {self.vt:.3f} V")
+        return self.t0 + self.k * (volts - self.vt) ** self.a
+
+    @classmethod
+    def fit(cls, volts, values, steps=80):
+        """Least squares of the relative error over vt and a, with t0 >= 0 and k linear."""
+        points = checked_points(volts, values, least=4)
+        if any(y <= 0 for _, y in points):
+            raise ModelError("a delay law needs positive delays")
+        lowest = min(v for v, _ in points)
+        best = None
+        for i in range(steps):
+            vt = -0.5 + (lowest - 0.02 + 0.5) * i / steps
+            for j in range(steps):
+                a = -4.0 + 3.8 * j / steps
+                rows = [(1 / y, (v - vt) ** a / y) for v, y in points]
+                t0, k = weighted_pair(rows)
+                if t0 < 0:
+                    t0, k = 0.0, sum(x for _, x in rows) / sum(x * x for _, x in rows)
+                if k <= 0:
+                    continue
+                error = sum((t0 * u + k * x - 1) ** 2 for u, x in rows)
+                if best is None or error < best[0]:
+                    best = (error, t0, k, vt, a)
+        if best is None:
+            raise ModelError("no delay law fits these points")
+        return cls(*best[1:])
+
+    def to_dict(self):
+        return {"law": "t0+k*(V-vt)^a", "t0": self.t0, "k": self.k, "vt": self.vt, "a": self.a}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data["t0"], data["k"], data["vt"], data["a"])
+
+
+def weighted_pair(rows):
+    """Least squares of t0 * u + k * x = 1 over the rows (u, x)."""
+    suu = sum(u * u for u, _ in rows)
+    sux = sum(u * x for u, x in rows)
+    sxx = sum(x * x for _, x in rows)
+    su = sum(u for u, _ in rows)
+    sx = sum(x for _, x in rows)
+    det = suu * sxx - sux * sux
+    if det == 0:
+        return 0.0, sx / sxx
+    return (su * sxx - sx * sux) / det, (suu * sx - sux * su) / det
+
+
+class Line:
+    """y = y0 + slope * V"""
+
+    def __init__(self, y0, slope):
+        self.y0, self.slope = y0, slope
+
+    def __call__(self, volts):
+        return self.y0 + self.slope * volts
+
+    @classmethod
+    def fit(cls, volts, values):
+        points = checked_points(volts, values, least=2)
+        slope, offset = straight_line([v for v, _ in points], [y for _, y in points])
+        return cls(offset, slope)
+
+    def to_dict(self):
+        return {"law": "y0+slope*V", "y0": self.y0, "slope": self.slope}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data["y0"], data["slope"])
+
+
+def checked_points(volts, values, least):
+    if len(volts) != len(values):
+        raise ModelError(f"{len(volts)} supplies but {len(values)} values")
+    if len(set(volts)) < least:
+        raise ModelError(f"a fit needs {least} or more distinct supplies, got {len(set(volts))}")
+    points = list(zip(volts, values))
+    for volts_point, value in points:
+        if not (math.isfinite(volts_point) and math.isfinite(value)):
+            raise ModelError(f"value at {volts_point} V is not finite")
+    return points
+
+
+def straight_line(xs, ys):
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ModelError("a line needs two distinct abscissae")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+# GAUSSIAN TAILS
+def mean_and_sigma(samples, least=10):
+    if len(samples) < least:
+        raise ModelError(f"{len(samples)} samples, {least} needed")
+    if not all(math.isfinite(value) for value in samples):
+        raise ModelError("a sample is not finite")
+    mean = sum(samples) / len(samples)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
+    if sigma <= 0:
+        raise ModelError("the samples do not vary: no mismatch was drawn")
+    return mean, sigma
+
+
+def log10_tail(mean, sigma):
+    """log10 of P(x < 0) for x ~ N(mean, sigma): Phi(-mean/sigma), without underflow."""
+    if sigma <= 0:
+        raise ModelError("sigma must be positive")
+    z = mean / sigma
+    if z < 30:
+        return math.log10(0.5 * math.erfc(z / math.sqrt(2)))
+    # Mills ratio: Phi(-z) = phi(z) / z * (1 - 1/z^2 + 3/z^4)
+    return (-z * z / 2 - math.log(z * math.sqrt(2 * math.pi))
+            + math.log1p(-1 / z ** 2 + 3 / z ** 4)) / math.log(10)
+
+
+def tail(mean, sigma):
+    return 10 ** log10_tail(mean, sigma)
+
+
+def log10_sum(logs):
+    top = max(logs)
+    return top + math.log10(sum(10 ** (value - top) for value in logs))
+
+
+# MODEL
+class Model:
+    """Access time per mode and supply, and the failure probability of one bit."""
+
+    def __init__(self, corner, vddl, access, failure=None, read_window_ns=None, points=None,
+                 transistor=None):
+        self.corner = corner
+        self.vddl = vddl
+        self.access = access
+        self.failure = failure
+        self.read_window_ns = read_window_ns or {}
+        self.points = points or {}
+        self.transistor = transistor or []
+
+    # ACCESS
+    def t_row_ns(self, vddm):
+        return self.access["t_row_ns"](vddm)
+
+    def c_bitline_ff(self, vddm):
+        return self.access["c_bitline_ff"](vddm)
+
+    def v_trip(self, vddm):
+        return self.access["v_trip"](vddm)
+
+    def i_read_ua(self, vddm):
+        return self.access["i_read_ua"](vddm)
+
+    def t_bitline_ns(self, vddm):
+        swing = vddm - self.v_trip(vddm)
+        return self.c_bitline_ff(vddm) * swing / self.i_read_ua(vddm)   # fF V / uA = ns
+
+    def t_sense_ns(self, vddm):
+        return self.access["t_sense_ns"](vddm)
+
+    def t_lvlup_ns(self, vddm, vddl):
+        return vddl * self.access["t_lvlup_ns_per_v"](vddm)
+
+    def t_access_ns(self, mode, vddm, vddl):
+        check_mode(mode)
+        return (self.t_row_ns(vddm) + self.t_bitline_ns(vddm) + self.t_sense_ns(vddm)
+                + self.t_lvlup_ns(vddm, vddl))
+
+    # FAILURE
+    def log10_p_fail_bit(self, mode, vddm):
+        check_mode(mode)
+        if self.failure is None:
+            raise ModelError("this model was fitted without the mismatch samples")
+        law = self.failure
+        write = log10_tail(law["write_mean_mv"](vddm), law["write_sigma_mv"](vddm))
+        hold = log10_tail(law["hold_mean_mv"](vddm), law["hold_sigma_mv"](vddm))
+
+        # The selected stack must take its bit line to the trip within the window left
+        # after the row, sense and latch; the opposite stacks' leakage must not. Both
+        # currents are log-normal (a threshold mismatch moves them by a factor), so the
+        # tails are taken on ln(I).
+        window = self.read_window_ns[mode]
+        swing = vddm - self.v_trip(vddm)
+        charge = self.c_bitline_ff(vddm) * swing                         # fF V = fC
+        left = window - self.t_row_ns(vddm) - self.t_sense_ns(vddm) - self.t_lvlup_ns(vddm, self.vddl)
+        ln_on = math.log(self.i_read_ua(vddm))
+        slow = (log10_tail(ln_on - math.log(charge / left), law["read_on_ln_sigma"](vddm))
+                if left > 0 else 0.0)
+        droop = log10_tail(math.log(charge / window) - law["read_off_ln_mean"](vddm),
+                           law["read_off_ln_sigma"](vddm))
+        read = log10_sum([slow, droop])
+        return {"write": write, "hold": hold, "read": read,
+                "total": min(0.0, log10_sum([write, hold, read]))}
+
+    def p_fail_bit(self, mode, vddm):
+        return {name: 10 ** value for name, value in self.log10_p_fail_bit(mode, vddm).items()}
+
+    def log10_yield_loss(self, mode, vddm, bits=256):
+        """log10(1 - (1 - P)**bits)"""
+        log_p = self.log10_p_fail_bit(mode, vddm)["total"]
+        if log_p < -12:
+            return math.log10(bits) + log_p
+        if log_p >= 0:
+            return 0.0
+        loss = -math.expm1(bits * math.log1p(-10 ** log_p))
+        return math.log10(loss) if loss > 0 else math.log10(bits) + log_p
+
+    def array_yield(self, mode, vddm, bits=256):
+        return 1 - 10 ** self.log10_yield_loss(mode, vddm, bits)
+
+    def lowest_vddm(self, mode, target_yield, bits=256):
+        """Lowest VDDM in the fitted range whose array yield reaches the target."""
+        low, high = self.failure_range
+        loss = math.log10(1 - target_yield)
+        if self.log10_yield_loss(mode, high, bits) > loss:
+            raise ModelError(f"{mode}: yield {target_yield} is not reached even at {high} V")
+        if self.log10_yield_loss(mode, low, bits) <= loss:
+            return low
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.log10_yield_loss(mode, middle, bits) <= loss:
+                high = middle
+            else:
+                low = middle
+        return high
+
+    @property
+    def failure_range(self):
+        return tuple(self.failure["range_v"])
+
+    # FILES
+    def to_json(self, path):
+        data = {
+            "corner": self.corner,
+            "vddl": self.vddl,
+            "access": {name: law.to_dict() for name, law in self.access.items()},
+            "failure": None if self.failure is None else {
+                name: (law if name == "range_v" else law.to_dict())
+                for name, law in self.failure.items()},
+            "read_window_ns": self.read_window_ns,
+            "points": self.points,
+            "transistor": self.transistor,
+        }
+        with open(path, "w") as handle:
+            json.dump(data, handle, indent=1)
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as handle:
+            data = json.load(handle)
+        try:
+            access = {name: law_from_dict(law) for name, law in data["access"].items()}
+            failure = data["failure"]
+            if failure is not None:
+                failure = {name: (law if name == "range_v" else law_from_dict(law))
+                           for name, law in failure.items()}
+            return cls(data["corner"], data["vddl"], access, failure, data["read_window_ns"],
+                       data["points"], data["transistor"])
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"{path}: not a model file ({error})")
+
+
+def law_from_dict(data):
+    laws = {"k*(V-vt)^a": PowerLaw, "t0+k*(V-vt)^a": DelayLaw, "y0+slope*V": Line}
+    if data.get("law") not in laws:
+        raise ModelError(f"unknown law {data.get('law')!r}")
+    return laws[data["law"]].from_dict(data)
+
+
+def check_mode(mode):
+    if mode not in MODES:
+        raise ModelError(f"mode is 'fast' or 'low', not {mode!r}")
+
+
+# FIT FROM BLOCK POINTS
+def fit_access(blocks, vddl):
+    """blocks: per VDDM point, the block figures of the bench (see rawbit.modelbench)."""
+    volts = [row["vddm"] for row in blocks]
+    column = lambda name: [row[name] for row in blocks]
+    return {
+        "t_row_ns": DelayLaw.fit(volts, column("t_row_ns")),
+        "c_bitline_ff": Line.fit(volts, column("c_bitline_ff")),
+        "v_trip": Line.fit(volts, column("v_trip")),
+        "i_read_ua": PowerLaw.fit(volts, column("i_read_ua")),
+        "t_sense_ns": DelayLaw.fit(volts, column("t_sense_ns")),
+        "t_lvlup_ns_per_v": DelayLaw.fit(volts, [t / vddl for t in column("t_lvlup_ns")]),
+    }
+
+
+def logs(currents):
+    if not all(math.isfinite(value) and value > 0 for value in currents):
+        raise ModelError("a read current is not positive and finite")
+    return [math.log(value) for value in currents]
+
+
+def fit_failure(samples):
+    """samples: per supply, lists wm_mv, snm_mv, i_on_ua and i_off_ua of the mismatch runs."""
+    if len(samples) < 3:
+        raise ModelError(f"mismatch samples at {len(samples)} supplies, 3 needed")
+    volts = [row["vddm"] for row in samples]
+    laws = {}
+    for name, key in (("write", "wm_mv"), ("hold", "snm_mv")):
+        stats = [mean_and_sigma(row[key]) for row in samples]
+        laws[f"{name}_mean_mv"] = Line.fit(volts, [mean for mean, _ in stats])
+        laws[f"{name}_sigma_mv"] = PowerLaw.fit(volts, [sigma for _, sigma in stats])
+    on = [mean_and_sigma(logs(row["i_on_ua"])) for row in samples]
+    laws["read_on_ln_sigma"] = PowerLaw.fit(volts, [sigma for _, sigma in on])
+    off = [mean_and_sigma(logs(row["i_off_ua"])) for row in samples]
+    laws["read_off_ln_mean"] = Line.fit(volts, [mean for mean, _ in off])
+    laws["read_off_ln_sigma"] = PowerLaw.fit(volts, [sigma for _, sigma in off])
+    laws["range_v"] = [min(volts), max(volts)]
+    return laws
