@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 TB_LIB := build/tb/rk_bench.so
 TB_SOURCES := $(wildcard benches/tb/*.sv benches/tb/*.v) rtl/rk_ctrl.sv
 
-.PHONY: all netlists tb macro unit test signoff ic plots clean layout layout-plot extracted runcost
+.PHONY: all netlists tb macro unit test signoff ic plots datasheet clean layout layout-plot extracted runcost
 
 # MAIN JOB
 all: macro
@@ -59,6 +59,15 @@ build/layout/rk_slice_schematic.spice: spice/rk_slice.spice $(addprefix build/xs
 layout-plot: build/layout/rk_slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/rk_slice.gds doc/slice_layout.png
 
+# CONTROLLER
+# The self-checking bench and reset test in Icarus; the stock ORFS flow on two cores
+.PHONY: ctrl flow
+ctrl:
+	sh benches/tb/ctrl.sh build/ctrl
+
+flow:
+	bash flow/run.sh build/flow
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -102,10 +111,20 @@ test: netlists tb layout unit signoff extracted
 clean:
 	rm -rf build
 
-# DATASHEET TRANSIENTS
-plots: netlists
+# DATASHEET
+# make plots first: the datasheet takes its transients from build/waves.
+# make datasheet RUN=FOLDER RUN_NAME="what ran, commit, date" [MODEL=FOLDER MODEL_NAME="..."]
+RUN ?= build/signoff
+WAVES ?= build/waves
+
+plots: netlists layout
 	signoff sim signoff/rawbit.toml waves --corner tt --out build/waves
-	$(PYTHON) doc/plots.py build/waves/spec/waves/tt
+	echo "the waves bench at tt, commit $$(git describe --always --dirty), $$(date +%F)" > build/waves/run_name.txt
+	$(PYTHON) doc/datasheet.py transients build/waves
+
+datasheet:
+	$(PYTHON) doc/datasheet.py datasheet --run "$(RUN)" --run-name "$(RUN_NAME)" --waves "$(WAVES)" \
+		$(if $(MODEL),--model "$(MODEL)" --model-name "$(MODEL_NAME)")
 
 # CROSSINGS AND MODE CHANGE (outside CI, recorded in doc/crossings.md)
 # Each block's shortest bench at the crossings of the specification's ranges, one signoff
