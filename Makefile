@@ -91,7 +91,7 @@ signoff: netlists tb layout
 
 # signoff marks a figure schematic when any cell of its bench is: these benches must
 # still have held the extracted slice in every run.
-EXTRACTED_BENCHES := access_fast access_low droop
+EXTRACTED_BENCHES := access_fast access_low droop model
 
 extracted:
 	@for bench in $(EXTRACTED_BENCHES); do \
