@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from rawbit.model import MODES, Model, ModelError, fit_access, fit_failure
+from rawbit import wrdata
 from rawbit.snm import MeasurementError, lobe_squares
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -85,26 +86,7 @@ def results(text, names, source):
 
 def read_columns(path, count, least=5):
     """Rows of an ngspice wrdata file of count vectors: the scale, then each value."""
-    if not os.path.isfile(path):
-        raise BenchError(f"missing data file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * count:
-                raise BenchError(f"{path}:{number}: {len(fields)} columns, {2 * count} expected")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in values):
-                raise BenchError(f"{path}:{number}: value not finite")
-            rows.append([values[0]] + values[1::2])
-    if len(rows) < least:
-        raise BenchError(f"{path}: only {len(rows)} rows")
-    return rows
+    return wrdata.read_columns(path, count, least, BenchError)
 
 
 def crossing(xs, ys, level, rising, start=None):

@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+from rawbit.wrdata import read_columns
+
 
 class MeasurementError(Exception):
     pass
@@ -11,26 +13,7 @@ class MeasurementError(Exception):
 
 def read_sweep(path):
     """Rows of (v_t, v_f) from an ngspice wrdata file of v(t) and v(f)."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing sweep file {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if len(values) != 4:
-                raise MeasurementError(f"{path}:{number}: expected 4 columns, found {len(values)}")
-            if not all(math.isfinite(value) for value in values):
-                raise MeasurementError(f"{path}:{number}: value not finite")
-            rows.append((values[1], values[3]))
-    if len(rows) < 10:
-        raise MeasurementError(f"{path}: only {len(rows)} points")
-    return rows
+    return [(row[1], row[2]) for row in read_columns(path, 2, 10, MeasurementError)]
 
 
 def _rotated(points):
