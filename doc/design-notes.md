@@ -216,3 +216,30 @@ from 18.9 ns to 17.9 ns and the skew row from 18.8 ns to 19.0 ns between two run
 the same circuit. Both decks are back at their earlier TMAX (0.5 ns for the whole
 array, 1 ns for the column); CI stays within its time because the column rows run in
 the slice's configuration beside the main one.
+
+## Model: low-mode read yield at ss_cold and 0.95 V
+The model bench fits, at each corner, the spread of ln(I) of the read stack from 20
+mismatch samples a supply, and counts a bit as failing to read when its stack current
+cannot take the bit line from VDDM to the sense trip in the low-mode read window (125 ns
+less the row, sense and latch delays). At ss_cold and VDDM 0.95 V this gives about
+3.6e-4 a bit, so an array yield near 0.91, and 0.965 V as the lowest VDDM for a yield of
+0.999. At fs_hot it is 1.2e-6 a bit (array yield 0.9997 at 0.95 V), and at tt, ff_hot
+and sf_cold below 1e-27 a bit at the low-mode supply. The cause is the minimum read stack near its threshold: sigma of ln(I) is about
+0.75 at ss_cold 0.95 V, against a nominal current some 13 times what the window needs.
+This is a model estimate, from a Gaussian tail at about 3.4 sigma of 20 samples, with
+the sense trip taken at its nominal value; no transistor run has failed there. A wider
+read stack or a higher sense trip point would move it, as the column mismatch note above
+says. Runs: `signoff sim signoff/rawbit.toml model --corner ss_cold` (failure figures
+recomputed from its model.json with the log-normal read tails).
+
+## Model: a Gaussian on the read current gave a false read-failure tail
+The first fit took the read stack's current as Gaussian, with the mean and sigma of its
+20 mismatch samples. At ss_cold and VDDM 0.95 V the samples' sigma is about half the
+mean, so the Gaussian put 4% of its weight below the 0.16 uA that the low-mode window
+needs, and even some below zero current: log10 of the bit's read failure came out at
+-1.4, an array yield near zero. A threshold mismatch moves a near-threshold current by a
+factor, not by a sum, so the model now takes both read tails (the selected stack too
+slow, the opposite stacks' leakage too strong) on ln(I). The same samples then give
+about 3.6e-4 a bit at ss_cold 0.95 V (the note above) and below 1e-13 at tt. Test:
+tests/test_model.py works both tails from the fitted laws and shows a Gaussian on I
+failing more often.
