@@ -205,6 +205,12 @@ CPU and the largest one's peak memory):
 | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
 | all | 342 | 253.4 | | |
 
+A second clean-clone CI, of commit 3d7843d (the tree as it stands, with the shared
+wrdata reader and these documents), ended exit 0 with both configurations SIGNOFF PASS
+and the same verdicts, in 4,143 s (69 minutes): its whole-macro runs took 216.2
+CPU-minutes (22 to 24 minutes a run) and the model bench 21.7, with nothing else of
+ours running.
+
 The whole-macro runs are four fifths of the CPU. Without the model bench's whole-array
 reads (a cheaper reference would compare the model against one column with its row
 decoder, 0.35 GB a run), the run would have lost about 13 CPU-minutes, some 3 minutes of
