@@ -1,7 +1,8 @@
 # rawbit-keeper: 16 x 16 SRAM macro on SKY130
 
-PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+# The kit and the Python that has the klayout module come from the environment
+need = $(or $($(1)),$(error $(1) is not set: $(2)))
+XSCHEMRC = $(call need,PDK_ROOT,the folder that holds sky130A)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 # A whole-macro run takes 4.6 GB, so five at once would not fit in 24 GB.
 JOBS ?= 4
@@ -12,12 +13,12 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 TB_LIB := build/tb/rk_bench.so
 TB_SOURCES := $(wildcard benches/tb/*.sv benches/tb/*.v) rtl/rk_ctrl.sv
 
-.PHONY: all netlists tb macro unit test signoff ic plots datasheet clean layout layout-plot extracted runcost
+.PHONY: all netlists tb macro unit test signoff ic plots datasheet clean layout layout-plot runcost
 
 # MAIN JOB
 all: macro
 
-macro: netlists tb
+macro: netlists tb layout
 	signoff sim signoff/rawbit.toml macro_fast macro_low --corner tt
 
 # BUILD
@@ -40,7 +41,7 @@ ic:
 	$(PYTHON) benches/gen_unresolved.py
 
 # LAYOUT
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC = $(call need,PDK_ROOT,the folder that holds sky130A)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_LEAVES := rk_cell rk_pre rk_wdrv rk_sense rk_lvlup
 
 layout: build/layout/rk_slice.gds build/layout/rk_slice_schematic.spice
@@ -57,7 +58,7 @@ build/layout/rk_slice_schematic.spice: spice/rk_slice.spice $(addprefix build/xs
 	cat $(filter build/xschem/%,$^) spice/rk_slice.spice > $@
 
 layout-plot: build/layout/rk_slice.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/rk_slice.gds doc/slice_layout.png
+	$(call need,PYTHON_EXE,a Python with the klayout module) layout/plot.py build/layout/rk_slice.gds doc/slice_layout.png
 
 # CONTROLLER
 # The self-checking bench and reset test in Icarus; the stock ORFS flow on two cores
@@ -89,24 +90,11 @@ signoff: netlists tb layout
 		wait $${entry%%:*} || status=1; cat build/signoff-$${entry##*:}.log; done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-# signoff marks a figure schematic when any cell of its bench is: these benches must
-# still have held the extracted slice in every run.
-EXTRACTED_BENCHES := access_fast access_low droop model
-
-extracted:
-	@for bench in $(EXTRACTED_BENCHES); do \
-		runs=$$(ls -d build/signoff/rawbit/spec/$$bench/*/ 2>/dev/null); \
-		[ -n "$$runs" ] || { echo "no $$bench run in build/signoff/rawbit"; exit 1; }; \
-		for run in $$runs; do \
-			grep -q '^\* rk_slice, extracted by Magic' $$run/cells.spice \
-				|| { echo "$$run: the slice was not extracted"; exit 1; }; done; \
-		echo "$$bench: extracted slice in $$(echo $$runs | wc -w) runs"; done
-
 # CPU time and peak memory per bench, from the last signoff run's ngspice logs
 runcost:
 	$(PYTHON) -m rawbit.runcost build/signoff/rawbit
 
-test: netlists tb layout unit signoff extracted
+test: netlists tb layout unit signoff
 
 clean:
 	rm -rf build

@@ -9,17 +9,16 @@ import sys
 
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 # Drawn layers shown: well, diffusion, tap, poly, local interconnect, metal 1 and 2.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
 HEIGHT_PX = 1400
 
 
-def main(gds, png):
+def main(gds, png, pdk_root):
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(LAYER_PROPERTIES)
+    view.load_layer_props(os.path.join(pdk_root, LAYER_PROPERTIES))
     view.max_hier()
     layers = view.begin_layers()
     while not layers.at_end():
@@ -37,4 +36,6 @@ def main(gds, png):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot.py GDS PNG")
-    main(sys.argv[1], sys.argv[2])
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("plot.py: PDK_ROOT is not set (the folder that holds sky130A)")
+    main(sys.argv[1], sys.argv[2], os.environ["PDK_ROOT"])
