@@ -4,13 +4,45 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=SQ1}
-C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=SQ0}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=DO}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDDL}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
-T {LATCH} 0 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M1
+T {RESET} -640 -100 0 0 0.3 0.3 {}
+T {LATCH} -40 -270 0 0 0.3 0.3 {}
+T {SET} 480 -100 0 0 0.3 0.3 {}
+T {OUTPUT} 780 -270 0 0 0.3 0.3 {}
+N -600 -200 840 -200 {lab=VDDL}
+N -180 -200 -180 -110 {lab=VDDL}
+N 180 -200 180 -110 {lab=VDDL}
+N 840 -200 840 -110 {lab=VDDL}
+N -600 200 840 200 {lab=VSS}
+N -460 110 -460 200 {lab=VSS}
+N -180 110 -180 200 {lab=VSS}
+N 180 110 180 200 {lab=VSS}
+N 540 110 540 200 {lab=VSS}
+N 840 110 840 200 {lab=VSS}
+N -600 80 -500 80 {lab=SQ0}
+N 400 80 500 80 {lab=SQ1}
+N -460 -20 -460 50 {lab=LATCH}
+N -460 -20 -180 -20 {lab=LATCH}
+N -180 -20 140 -20 {lab=LATCH}
+N -180 -50 -180 50 {lab=LATCH}
+N 140 -80 140 80 {lab=LATCH}
+N 180 -50 180 50 {lab=LATCH_N}
+N -140 20 180 20 {lab=LATCH_N}
+N 180 20 360 20 {lab=LATCH_N}
+N 360 20 540 20 {lab=LATCH_N}
+N 540 20 800 20 {lab=LATCH_N}
+N 540 20 540 50 {lab=LATCH_N}
+N -140 -80 -140 80 {lab=LATCH_N}
+N 800 -80 800 80 {lab=LATCH_N}
+N 840 -50 840 50 {lab=DO}
+N 840 0 960 0 {lab=DO}
+C {devices/ipin.sym} 400 80 0 0 {name=p1 lab=SQ1}
+C {devices/ipin.sym} -600 80 0 0 {name=p2 lab=SQ0}
+C {devices/opin.sym} 960 0 0 0 {name=p3 lab=DO}
+C {devices/iopin.sym} -600 -200 2 0 {name=p4 lab=VDDL}
+C {devices/iopin.sym} -600 200 2 0 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} -460 -20 0 0 {name=l1 sig_type=std_logic lab=LATCH}
+C {devices/lab_wire.sym} 360 20 0 0 {name=l2 sig_type=std_logic lab=LATCH_N}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -80 0 0 {name=M1
 L=0.35
 W=0.42
 nf=1
@@ -24,12 +56,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=LATCH}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDDL}
-T {L 0.35: SQ1 nfet at 0.95 V beats it 2.2x at VDDL 1.98 V, fs 70 C} 260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 110 0 0 {name=M2
+C {devices/lab_pin.sym} 180 -80 0 1 {name=l3 sig_type=std_logic lab=VDDL}
+T {L 0.35: SQ1 nfet at 0.95 V
+beats it 2.2x at VDDL 1.98 V,
+fs 70 C} 190 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 80 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1
@@ -43,12 +74,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 110 0 0 {name=l5 sig_type=std_logic lab=LATCH}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l6 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 120 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum: holds only} 260 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=M3
+C {devices/lab_pin.sym} 180 80 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {minimum: holds only} 190 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -80 0 1 {name=M3
 L=0.35
 W=0.42
 nf=1
@@ -62,12 +90,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 220 0 0 {name=l9 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 120 190 0 1 {name=l10 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l11 sig_type=std_logic lab=LATCH}
-C {devices/lab_pin.sym} 120 220 0 1 {name=l12 sig_type=std_logic lab=VDDL}
-T {L 0.35: SQ0 nfet at 0.95 V beats it 2.2x at VDDL 1.98 V, fs 70 C} 260 210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=M4
+C {devices/lab_pin.sym} -180 -80 0 0 {name=l5 sig_type=std_logic lab=VDDL}
+T {L 0.35: SQ0 nfet at 0.95 V
+beats it 2.2x at VDDL 1.98 V,
+fs 70 C} -190 -170 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 80 0 1 {name=M4
 L=0.15
 W=0.42
 nf=1
@@ -81,13 +108,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 330 0 0 {name=l13 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 120 300 0 1 {name=l14 sig_type=std_logic lab=LATCH}
-C {devices/lab_pin.sym} 120 360 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 330 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {minimum: holds only} 260 320 0 0 0.25 0.25 {}
-T {SET AND RESET} 900 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M5
+C {devices/lab_pin.sym} -180 80 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {minimum: holds only} -190 110 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 80 0 0 {name=M5
 L=0.15
 W=3.2
 nf=2
@@ -101,12 +124,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=SQ1}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l18 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {Vgs 0.95 V: 2.2x the latch pfet at fs 70 C, 7.0x at sf 0 C; two fingers halve the drain} 1160 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 110 0 0 {name=M6
+C {devices/lab_pin.sym} 540 80 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {Vgs 0.95 V: 2.2x the latch pfet
+at fs 70 C, 7.0x at sf 0 C;
+two fingers halve the drain} 550 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 80 0 0 {name=M6
 L=0.15
 W=3.2
 nf=2
@@ -120,13 +142,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 110 0 0 {name=l21 sig_type=std_logic lab=SQ0}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l22 sig_type=std_logic lab=LATCH}
-C {devices/lab_pin.sym} 1020 140 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {Vgs 0.95 V: 2.2x the latch pfet at fs 70 C, 7.0x at sf 0 C; two fingers halve the drain} 1160 100 0 0 0.25 0.25 {}
-T {OUTPUT} 1800 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M7
+C {devices/lab_pin.sym} -460 80 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {Vgs 0.95 V: 2.2x the latch pfet
+at fs 70 C, 7.0x at sf 0 C;
+two fingers halve the drain} -510 110 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -80 0 0 {name=M7
 L=0.15
 W=1.26
 nf=1
@@ -140,12 +160,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l25 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l26 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 1920 30 0 1 {name=l27 sig_type=std_logic lab=DO}
-C {devices/lab_pin.sym} 1920 0 0 1 {name=l28 sig_type=std_logic lab=VDDL}
-T {drives the 20 fF DO load} 2060 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 110 0 0 {name=M8
+C {devices/lab_pin.sym} 840 -80 0 1 {name=l9 sig_type=std_logic lab=VDDL}
+T {drives the 20 fF DO load} 850 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 80 0 0 {name=M8
 L=0.15
 W=0.84
 nf=1
@@ -159,8 +176,5 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 110 0 0 {name=l29 sig_type=std_logic lab=LATCH_N}
-C {devices/lab_pin.sym} 1920 80 0 1 {name=l30 sig_type=std_logic lab=DO}
-C {devices/lab_pin.sym} 1920 140 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 110 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {drives the 20 fF DO load} 2060 100 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 840 80 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {drives the 20 fF DO load} 850 110 0 0 0.2 0.2 {}

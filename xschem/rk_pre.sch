@@ -4,13 +4,38 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=PCB}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=QT}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=QF}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDDM}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
-T {PCB REGENERATED ON VDDM} 0 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M1
+T {PCB REGENERATED ON VDDM} 0 -270 0 0 0.3 0.3 {}
+T {PRECHARGE} 780 -270 0 0 0.3 0.3 {}
+N -120 -200 1140 -200 {lab=VDDM}
+N 20 -200 20 -110 {lab=VDDM}
+N 420 -200 420 -110 {lab=VDDM}
+N 800 -200 800 -110 {lab=VDDM}
+N 1140 -200 1140 -110 {lab=VDDM}
+N -120 200 420 200 {lab=VSS}
+N 20 110 20 200 {lab=VSS}
+N 420 110 420 200 {lab=VSS}
+N -120 0 -20 0 {lab=PCB}
+N -20 -80 -20 80 {lab=PCB}
+N 20 -50 20 50 {lab=PRECHARGE}
+N 20 0 250 0 {lab=PRECHARGE}
+N 250 0 380 0 {lab=PRECHARGE}
+N 380 -80 380 80 {lab=PRECHARGE}
+N 420 -50 420 50 {lab=GATE}
+N 420 0 700 0 {lab=GATE}
+N 700 0 720 0 {lab=GATE}
+N 720 -80 720 40 {lab=GATE}
+N 720 -80 760 -80 {lab=GATE}
+N 720 40 1080 40 {lab=GATE}
+N 1080 -80 1080 40 {lab=GATE}
+N 1080 -80 1100 -80 {lab=GATE}
+N 800 -50 800 280 {lab=QT}
+N 1140 -50 1140 280 {lab=QF}
+C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=PCB}
+C {devices/iopin.sym} 800 280 1 0 {name=p2 lab=QT}
+C {devices/iopin.sym} 1140 280 1 0 {name=p3 lab=QF}
+C {devices/iopin.sym} -120 -200 2 0 {name=p4 lab=VDDM}
+C {devices/iopin.sym} -120 200 2 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=M1
 L=0.15
 W=0.84
 nf=1
@@ -24,12 +49,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=PCB}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=PRECHARGE}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {twice minimum: a minimum pfet gives 0.75 uA at sf_cold 0.95 V} 260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 110 0 0 {name=M2
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l1 sig_type=std_logic lab=VDDM}
+T {twice minimum: a minimum pfet gives
+0.75 uA at sf_cold 0.95 V} 50 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1
@@ -43,12 +66,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 110 0 0 {name=l5 sig_type=std_logic lab=PCB}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l6 sig_type=std_logic lab=PRECHARGE}
-C {devices/lab_pin.sym} 120 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum: the only gate fed from VDDL} 260 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=M3
+C {devices/lab_pin.sym} 20 80 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {minimum: the only gate fed from VDDL} 50 110 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 250 0 0 0 {name=l3 sig_type=std_logic lab=PRECHARGE}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=M3
 L=0.15
 W=1.26
 nf=1
@@ -62,12 +83,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 220 0 0 {name=l9 sig_type=std_logic lab=PRECHARGE}
-C {devices/lab_pin.sym} 120 190 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l11 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 120 220 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {4 um of precharge gate off in 0.17 ns at ss_cold 1.62 V, 1.3 ns at sf_cold 0.95 V} 260 210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=M4
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l4 sig_type=std_logic lab=VDDM}
+T {4 um of precharge gate off
+in 0.17 ns at ss_cold 1.62 V,
+1.3 ns at sf_cold 0.95 V} 450 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M4
 L=0.15
 W=0.84
 nf=1
@@ -81,13 +101,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 330 0 0 {name=l13 sig_type=std_logic lab=PRECHARGE}
-C {devices/lab_pin.sym} 120 300 0 1 {name=l14 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 120 360 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 330 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {starts the precharge} 260 320 0 0 0.25 0.25 {}
-T {PRECHARGE} 900 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5
+C {devices/lab_pin.sym} 420 80 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {starts the precharge} 450 110 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=GATE}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -80 0 0 {name=M5
 L=0.15
 W=2
 nf=1
@@ -101,12 +118,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 0 0 0 {name=l17 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l18 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l19 sig_type=std_logic lab=QT}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 sig_type=std_logic lab=VDDM}
-T {30 fF to 90% in 0.5 ns at ss_cold 1.62 V, 7.8 ns at sf_cold 0.95 V} 1160 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 110 0 0 {name=M6
+C {devices/lab_pin.sym} 800 -80 0 1 {name=l7 sig_type=std_logic lab=VDDM}
+T {30 fF to 90% in 0.5 ns at ss_cold
+1.62 V, 7.8 ns at sf_cold 0.95 V} 830 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -80 0 0 {name=M6
 L=0.15
 W=2
 nf=1
@@ -120,8 +135,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 110 0 0 {name=l21 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l22 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 140 0 1 {name=l23 sig_type=std_logic lab=QF}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l24 sig_type=std_logic lab=VDDM}
-T {30 fF to 90% in 0.5 ns at ss_cold 1.62 V, 7.8 ns at sf_cold 0.95 V} 1160 100 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1140 -80 0 1 {name=l8 sig_type=std_logic lab=VDDM}
+T {30 fF to 90% in 0.5 ns at ss_cold
+1.62 V, 7.8 ns at sf_cold 0.95 V} 1170 -50 0 0 0.2 0.2 {}

@@ -4,14 +4,29 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=QT}
-C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=QF}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=SQ0}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=SQ1}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VDDM}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
-T {SQ0 = NOT QT} 0 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M1
+T {SQ0 = NOT QT} -60 -270 0 0 0.3 0.3 {}
+T {SQ1 = NOT QF} 480 -270 0 0 0.3 0.3 {}
+N -120 -200 580 -200 {lab=VDDM}
+N 20 -200 20 -110 {lab=VDDM}
+N 580 -200 580 -110 {lab=VDDM}
+N -120 200 580 200 {lab=VSS}
+N 20 110 20 200 {lab=VSS}
+N 580 110 580 200 {lab=VSS}
+N -120 0 -20 0 {lab=QT}
+N -20 -80 -20 80 {lab=QT}
+N 20 -50 20 50 {lab=SQ0}
+N 20 0 260 0 {lab=SQ0}
+N 420 0 540 0 {lab=QF}
+N 540 -80 540 80 {lab=QF}
+N 580 -50 580 50 {lab=SQ1}
+N 580 0 820 0 {lab=SQ1}
+C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=QT}
+C {devices/ipin.sym} 420 0 0 0 {name=p2 lab=QF}
+C {devices/opin.sym} 260 0 0 0 {name=p3 lab=SQ0}
+C {devices/opin.sym} 820 0 0 0 {name=p4 lab=SQ1}
+C {devices/iopin.sym} -120 -200 2 0 {name=p5 lab=VDDM}
+C {devices/iopin.sym} -120 200 2 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=M1
 L=0.15
 W=1.26
 nf=1
@@ -25,12 +40,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=QT}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=SQ0}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {L 0.15: at L 0.3 the pfet threshold passes 1 V at sf_cold} 260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 110 0 0 {name=M2
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l1 sig_type=std_logic lab=VDDM}
+T {L 0.15: at L 0.3 the pfet
+threshold passes 1 V at sf_cold} 50 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2
 L=0.15
 W=2
 nf=1
@@ -44,13 +57,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 110 0 0 {name=l5 sig_type=std_logic lab=QT}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l6 sig_type=std_logic lab=SQ0}
-C {devices/lab_pin.sym} 120 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {trip 40 to 58% of VDDM over corners and modes} 260 100 0 0 0.25 0.25 {}
-T {SQ1 = NOT QF} 900 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3
+C {devices/lab_pin.sym} 20 80 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {trip 40 to 58% of VDDM
+over corners and modes} 50 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -80 0 0 {name=M3
 L=0.15
 W=1.26
 nf=1
@@ -64,12 +74,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=QF}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=SQ1}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {L 0.15: at L 0.3 the pfet threshold passes 1 V at sf_cold} 1160 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 110 0 0 {name=M4
+C {devices/lab_pin.sym} 580 -80 0 1 {name=l3 sig_type=std_logic lab=VDDM}
+T {L 0.15: at L 0.3 the pfet
+threshold passes 1 V at sf_cold} 610 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 80 0 0 {name=M4
 L=0.15
 W=2
 nf=1
@@ -83,8 +91,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 110 0 0 {name=l13 sig_type=std_logic lab=QF}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l14 sig_type=std_logic lab=SQ1}
-C {devices/lab_pin.sym} 1020 140 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {trip 40 to 58% of VDDM over corners and modes} 1160 100 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 580 80 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {trip 40 to 58% of VDDM
+over corners and modes} 610 110 0 0 0.2 0.2 {}

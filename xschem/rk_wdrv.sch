@@ -4,14 +4,80 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=WD}
-C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=WEN}
-C {devices/opin.sym} -300 80 0 0 {name=p3 lab=DT}
-C {devices/opin.sym} -300 120 0 0 {name=p4 lab=DF}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VDDM}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
-T {NOT WD} 0 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=M1
+T {DT = WEN AND WD} -400 -530 0 0 0.3 0.3 {}
+T {DF = WEN AND NOT WD} -400 10 0 0 0.3 0.3 {}
+N -140 -560 420 -560 {lab=VDDM}
+N 260 -620 260 -560 {lab=VDDM}
+N -140 -560 -140 -470 {lab=VDDM}
+N 120 -560 120 -470 {lab=VDDM}
+N 420 -560 420 -470 {lab=VDDM}
+N -400 -270 80 -270 {lab=WEN}
+N -220 -440 -220 -270 {lab=WEN}
+N -220 -440 -180 -440 {lab=WEN}
+N -400 -150 80 -150 {lab=WD}
+N 40 -440 40 -150 {lab=WD}
+N 40 -440 80 -440 {lab=WD}
+N -140 -410 -140 -370 {lab=NOT_DT}
+N -140 -370 120 -370 {lab=NOT_DT}
+N 120 -410 120 -300 {lab=NOT_DT}
+N 120 -340 250 -340 {lab=NOT_DT}
+N 250 -340 380 -340 {lab=NOT_DT}
+N 380 -440 380 -270 {lab=NOT_DT}
+N 120 -240 120 -210 {lab=STACK_T}
+N 120 -210 120 -180 {lab=STACK_T}
+N 420 -410 420 -300 {lab=DT}
+N 420 -350 560 -350 {lab=DT}
+N 120 -60 420 -60 {lab=VSS}
+N 120 -120 120 -60 {lab=VSS}
+N 420 -240 420 -60 {lab=VSS}
+N -380 100 420 100 {lab=VDDM}
+N -380 100 -380 190 {lab=VDDM}
+N -140 100 -140 190 {lab=VDDM}
+N 120 100 120 190 {lab=VDDM}
+N 420 100 420 190 {lab=VDDM}
+N -500 300 -420 300 {lab=WD}
+N -420 220 -420 390 {lab=WD}
+N -380 250 -380 360 {lab=NOT_WD}
+N -380 300 -260 300 {lab=NOT_WD}
+N -260 300 -260 510 {lab=NOT_WD}
+N -260 510 -150 510 {lab=NOT_WD}
+N -150 510 80 510 {lab=NOT_WD}
+N 40 220 40 510 {lab=NOT_WD}
+N 40 220 80 220 {lab=NOT_WD}
+N -220 220 -180 220 {lab=WEN}
+N -220 220 -220 390 {lab=WEN}
+N -220 390 80 390 {lab=WEN}
+N -140 250 -140 290 {lab=NOT_DF}
+N -140 290 120 290 {lab=NOT_DF}
+N 120 250 120 360 {lab=NOT_DF}
+N 120 320 250 320 {lab=NOT_DF}
+N 250 320 380 320 {lab=NOT_DF}
+N 380 220 380 390 {lab=NOT_DF}
+N 120 420 120 450 {lab=STACK_F}
+N 120 450 120 480 {lab=STACK_F}
+N 420 250 420 360 {lab=DF}
+N 420 300 560 300 {lab=DF}
+N -380 620 420 620 {lab=VSS}
+N 260 620 260 680 {lab=VSS}
+N -380 420 -380 620 {lab=VSS}
+N 120 540 120 620 {lab=VSS}
+N 420 420 420 620 {lab=VSS}
+C {devices/ipin.sym} -400 -150 0 0 {name=p1 lab=WD}
+C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=WEN}
+C {devices/opin.sym} 560 -350 0 0 {name=p3 lab=DT}
+C {devices/opin.sym} 560 300 0 0 {name=p4 lab=DF}
+C {devices/iopin.sym} 260 -620 3 0 {name=p5 lab=VDDM}
+C {devices/iopin.sym} 260 680 1 0 {name=p6 lab=VSS}
+C {devices/lab_pin.sym} 120 -60 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l2 sig_type=std_logic lab=VDDM}
+C {devices/lab_pin.sym} -500 300 0 0 {name=l3 sig_type=std_logic lab=WD}
+C {devices/lab_pin.sym} -220 220 0 0 {name=l4 sig_type=std_logic lab=WEN}
+C {devices/lab_wire.sym} 250 -340 0 0 {name=l5 sig_type=std_logic lab=NOT_DT}
+C {devices/lab_pin.sym} 120 -210 0 1 {name=l6 sig_type=std_logic lab=STACK_T}
+C {devices/lab_wire.sym} -150 510 0 0 {name=l7 sig_type=std_logic lab=NOT_WD}
+C {devices/lab_wire.sym} 250 320 0 0 {name=l8 sig_type=std_logic lab=NOT_DF}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l9 sig_type=std_logic lab=STACK_F}
+C {sky130_fd_pr/pfet_01v8.sym} -400 220 0 0 {name=M1
 L=0.15
 W=0.42
 nf=1
@@ -25,12 +91,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=NOT_WD}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {minimum: one NAND input} 260 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 110 0 0 {name=M2
+C {devices/lab_pin.sym} -380 220 0 1 {name=l10 sig_type=std_logic lab=VDDM}
+T {minimum: one
+NAND input} -370 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 390 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1
@@ -44,13 +108,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 110 0 0 {name=l5 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l6 sig_type=std_logic lab=NOT_WD}
-C {devices/lab_pin.sym} 120 140 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 110 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum: one NAND input} 260 100 0 0 0.25 0.25 {}
-T {DT = WEN AND WD} 900 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M3
+C {devices/lab_pin.sym} -380 390 0 1 {name=l11 sig_type=std_logic lab=VSS}
+T {minimum: one
+NAND input} -430 420 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -440 0 0 {name=M3
 L=0.15
 W=0.42
 nf=1
@@ -64,12 +125,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 sig_type=std_logic lab=NOT_DT}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 1160 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 110 0 0 {name=M4
+C {devices/lab_pin.sym} -140 -440 0 1 {name=l12 sig_type=std_logic lab=VDDM}
+T {minimum: drives
+one inverter} -130 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -440 0 0 {name=M4
 L=0.15
 W=0.42
 nf=1
@@ -83,12 +142,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 110 0 0 {name=l13 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 1020 80 0 1 {name=l14 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 140 0 1 {name=l15 sig_type=std_logic lab=NOT_DT}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l16 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 1160 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=M5
+C {devices/lab_pin.sym} 120 -440 0 1 {name=l13 sig_type=std_logic lab=VDDM}
+T {minimum: drives one inverter} 150 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -270 0 0 {name=M5
 L=0.15
 W=0.42
 nf=1
@@ -102,12 +158,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 220 0 0 {name=l17 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} 1020 190 0 1 {name=l18 sig_type=std_logic lab=NOT_DT}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l19 sig_type=std_logic lab=STACK_T}
-C {devices/lab_pin.sym} 1020 220 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 1160 210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 330 0 0 {name=M6
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {minimum: drives one inverter} 150 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1
@@ -121,12 +174,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 330 0 0 {name=l21 sig_type=std_logic lab=WD}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l22 sig_type=std_logic lab=STACK_T}
-C {devices/lab_pin.sym} 1020 360 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 1160 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 440 0 0 {name=M7
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {minimum: drives one inverter} 150 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M7
 L=0.15
 W=1.26
 nf=1
@@ -140,12 +190,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 440 0 0 {name=l25 sig_type=std_logic lab=NOT_DT}
-C {devices/lab_pin.sym} 1020 410 0 1 {name=l26 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1020 470 0 1 {name=l27 sig_type=std_logic lab=DT}
-C {devices/lab_pin.sym} 1020 440 0 1 {name=l28 sig_type=std_logic lab=VDDM}
-T {40 fF up in 0.4 ns at ss_cold 1.62 V, 4.3 ns at sf_cold 0.95 V} 1160 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=M8
+C {devices/lab_pin.sym} 420 -440 0 1 {name=l16 sig_type=std_logic lab=VDDM}
+T {40 fF up in 0.4 ns at ss_cold
+1.62 V, 4.3 ns at sf_cold 0.95 V} 450 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -270 0 0 {name=M8
 L=0.15
 W=0.84
 nf=1
@@ -159,13 +207,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 550 0 0 {name=l29 sig_type=std_logic lab=NOT_DT}
-C {devices/lab_pin.sym} 1020 520 0 1 {name=l30 sig_type=std_logic lab=DT}
-C {devices/lab_pin.sym} 1020 580 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 550 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {40 fF back to 0 in 0.46 ns at ss_cold 1.62 V} 1160 540 0 0 0.25 0.25 {}
-T {DF = WEN AND NOT WD} 1800 -100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M9
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {40 fF back to 0 in 0.46 ns
+at ss_cold 1.62 V} 450 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 220 0 0 {name=M9
 L=0.15
 W=0.42
 nf=1
@@ -179,12 +224,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l33 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l34 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1920 30 0 1 {name=l35 sig_type=std_logic lab=NOT_DF}
-C {devices/lab_pin.sym} 1920 0 0 1 {name=l36 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 2060 -10 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 110 0 0 {name=M10
+C {devices/lab_pin.sym} -140 220 0 1 {name=l18 sig_type=std_logic lab=VDDM}
+T {minimum: drives
+one inverter} -130 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=M10
 L=0.15
 W=0.42
 nf=1
@@ -198,12 +241,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 110 0 0 {name=l37 sig_type=std_logic lab=NOT_WD}
-C {devices/lab_pin.sym} 1920 80 0 1 {name=l38 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1920 140 0 1 {name=l39 sig_type=std_logic lab=NOT_DF}
-C {devices/lab_pin.sym} 1920 110 0 1 {name=l40 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 2060 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 220 0 0 {name=M11
+C {devices/lab_pin.sym} 120 220 0 1 {name=l19 sig_type=std_logic lab=VDDM}
+T {minimum: drives one inverter} 150 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 390 0 0 {name=M11
 L=0.15
 W=0.42
 nf=1
@@ -217,12 +257,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 220 0 0 {name=l41 sig_type=std_logic lab=WEN}
-C {devices/lab_pin.sym} 1920 190 0 1 {name=l42 sig_type=std_logic lab=NOT_DF}
-C {devices/lab_pin.sym} 1920 250 0 1 {name=l43 sig_type=std_logic lab=STACK_F}
-C {devices/lab_pin.sym} 1920 220 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 2060 210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 330 0 0 {name=M12
+C {devices/lab_pin.sym} 120 390 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {minimum: drives one inverter} 150 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 510 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1
@@ -236,12 +273,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 330 0 0 {name=l45 sig_type=std_logic lab=NOT_WD}
-C {devices/lab_pin.sym} 1920 300 0 1 {name=l46 sig_type=std_logic lab=STACK_F}
-C {devices/lab_pin.sym} 1920 360 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 330 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 2060 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 440 0 0 {name=M13
+C {devices/lab_pin.sym} 120 510 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {minimum: drives one inverter} 150 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=M13
 L=0.15
 W=1.26
 nf=1
@@ -255,12 +289,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 440 0 0 {name=l49 sig_type=std_logic lab=NOT_DF}
-C {devices/lab_pin.sym} 1920 410 0 1 {name=l50 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 1920 470 0 1 {name=l51 sig_type=std_logic lab=DF}
-C {devices/lab_pin.sym} 1920 440 0 1 {name=l52 sig_type=std_logic lab=VDDM}
-T {40 fF up in 0.4 ns at ss_cold 1.62 V, 4.3 ns at sf_cold 0.95 V} 2060 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 550 0 0 {name=M14
+C {devices/lab_pin.sym} 420 220 0 1 {name=l22 sig_type=std_logic lab=VDDM}
+T {40 fF up in 0.4 ns at ss_cold
+1.62 V, 4.3 ns at sf_cold 0.95 V} 450 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=M14
 L=0.15
 W=0.84
 nf=1
@@ -274,8 +306,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1880 550 0 0 {name=l53 sig_type=std_logic lab=NOT_DF}
-C {devices/lab_pin.sym} 1920 520 0 1 {name=l54 sig_type=std_logic lab=DF}
-C {devices/lab_pin.sym} 1920 580 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1920 550 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {40 fF back to 0 in 0.46 ns at ss_cold 1.62 V} 2060 540 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 420 390 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {40 fF back to 0 in 0.46 ns
+at ss_cold 1.62 V} 450 420 0 0 0.2 0.2 {}
