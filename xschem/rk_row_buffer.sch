@@ -1,15 +1,29 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=A}
-C {devices/opin.sym} -200 -160 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} -200 -120 0 0 {name=p3 lab=VDDM}
-C {devices/iopin.sym} -200 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
+N -120 -200 420 -200 {lab=VDDM}
+N 20 -200 20 -110 {lab=VDDM}
+N 420 -200 420 -110 {lab=VDDM}
+N -120 200 420 200 {lab=VSS}
+N 20 110 20 200 {lab=VSS}
+N 420 110 420 200 {lab=VSS}
+N -120 0 -20 0 {lab=A}
+N -20 -80 -20 80 {lab=A}
+N 20 -50 20 50 {lab=mid}
+N 20 0 260 0 {lab=mid}
+N 260 0 380 0 {lab=mid}
+N 380 -80 380 80 {lab=mid}
+N 420 -50 420 50 {lab=Y}
+N 420 0 720 0 {lab=Y}
+C {devices/ipin.sym} -120 0 0 0 {name=p1 lab=A}
+C {devices/opin.sym} 720 0 0 0 {name=p2 lab=Y}
+C {devices/iopin.sym} -120 -200 2 0 {name=p3 lab=VDDM}
+C {devices/iopin.sym} -120 200 2 0 {name=p4 lab=VSS}
+C {devices/lab_wire.sym} 260 0 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=M1
 L=0.15
 W=2
 nf=1
@@ -23,12 +37,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {drives M3 and M4} 80 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l2 sig_type=std_logic lab=VDDM}
+T {drives M3 and M4} 50 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M2
 L=0.15
 W=1
 nf=1
@@ -42,12 +53,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {half of P} 400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M3
+C {devices/lab_pin.sym} 20 80 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {half of P} 50 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=M3
 L=0.15
 W=10
 nf=5
@@ -61,12 +69,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 0 0 0 {name=l9 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l11 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {16 NAND inputs at 0.95 V, 5 fingers of 2 um, within the row pitch} 720 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l4 sig_type=std_logic lab=VDDM}
+T {16 NAND inputs at 0.95 V, 5 fingers
+of 2 um, within the row pitch} 450 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M4
 L=0.15
 W=3
 nf=2
@@ -80,8 +86,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l14 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {16 NAND inputs, 115 fF, 2 fingers of 1.5 um, within the row pitch} 1040 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {16 NAND inputs, 115 fF, 2 fingers
+of 1.5 um, within the row pitch} 450 110 0 0 0.2 0.2 {}

@@ -1,16 +1,33 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -200 -160 0 0 {name=p2 lab=B}
-C {devices/opin.sym} -200 -120 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} -200 -80 0 0 {name=p4 lab=VDDM}
-C {devices/iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=M1
+N -400 -380 120 -380 {lab=VDDM}
+N 120 -380 120 -300 {lab=VDDM}
+N -400 -270 80 -270 {lab=A}
+N -220 -270 -220 60 {lab=A}
+N -220 60 -180 60 {lab=A}
+N -400 -150 80 -150 {lab=B}
+N 40 -150 40 60 {lab=B}
+N 40 60 80 60 {lab=B}
+N 120 -240 120 -210 {lab=mid}
+N 120 -210 120 -180 {lab=mid}
+N 120 -120 120 30 {lab=Y}
+N -140 -10 -140 30 {lab=Y}
+N -140 -10 120 -10 {lab=Y}
+N 120 -60 360 -60 {lab=Y}
+N -400 200 120 200 {lab=VSS}
+N -140 90 -140 200 {lab=VSS}
+N 120 90 120 200 {lab=VSS}
+C {devices/ipin.sym} -400 -270 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -400 -150 0 0 {name=p2 lab=B}
+C {devices/opin.sym} 360 -60 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} -400 -380 2 0 {name=p4 lab=VDDM}
+C {devices/iopin.sym} -400 200 2 0 {name=p5 lab=VSS}
+C {devices/lab_pin.sym} 120 -210 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -270 0 0 {name=M1
 L=0.15
 W=3
 nf=2
@@ -24,12 +41,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 0 0 0 {name=l1 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 160 -30 0 1 {name=l2 sig_type=std_logic lab=VDDM}
-C {devices/lab_pin.sym} 160 30 0 1 {name=l3 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {series pair, row rise, 2 fingers of 1.5 um, within the row pitch} 80 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M2
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=VDDM}
+T {series pair, row rise, 2 fingers
+of 1.5 um, within the row pitch} 150 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -150 0 0 {name=M2
 L=0.15
 W=3
 nf=2
@@ -43,12 +58,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 0 0 0 {name=l5 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l6 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDDM}
-T {series pair, row rise, 2 fingers of 1.5 um, within the row pitch} 400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l3 sig_type=std_logic lab=VDDM}
+T {series pair, row rise, 2 fingers
+of 1.5 um, within the row pitch} 150 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 60 0 0 {name=M3
 L=0.15
 W=1
 nf=1
@@ -62,12 +75,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 0 0 0 {name=l9 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l10 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {row fall} 720 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4
+C {devices/lab_pin.sym} -140 60 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {row fall} -110 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=M4
 L=0.15
 W=1
 nf=1
@@ -81,8 +91,5 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l13 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l14 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {row fall} 1040 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 60 0 1 {name=l5 sig_type=std_logic lab=VSS}
+T {row fall} 150 90 0 0 0.2 0.2 {}
