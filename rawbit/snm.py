@@ -1,4 +1,4 @@
-"""Hold static noise margin from the two forced-node sweeps of the butterfly."""
+"""Hold static noise margin from the forced-node sweeps of the butterfly."""
 
 import math
 import os
@@ -7,13 +7,29 @@ import sys
 from rawbit.wrdata import read_columns
 
 
+# Column-write biases of an unselected cell: DT and DF as fractions of VDDM
+WRITE_BIASES = {"dt_high": (1.0, 0.0), "df_high": (0.0, 1.0)}
+BIAS_TOLERANCE_V = 0.001
+
+
 class MeasurementError(Exception):
     pass
 
 
-def read_sweep(path):
-    """Rows of (v_t, v_f) from an ngspice wrdata file of v(t) and v(f)."""
-    return [(row[1], row[2]) for row in read_columns(path, 2, 10, MeasurementError)]
+def read_sweep(path, bias=None):
+    """Rows of (v_t, v_f) from an ngspice wrdata file of v(t) and v(f).
+
+    With bias = (DT, DF) in volts the file holds v(t) v(f) v(dt) v(df), and every row's
+    write lines must sit at those levels.
+    """
+    if bias is None:
+        return [(row[1], row[2]) for row in read_columns(path, 2, 10, MeasurementError)]
+    rows = read_columns(path, 4, 10, MeasurementError)
+    for row in rows:
+        if abs(row[3] - bias[0]) > BIAS_TOLERANCE_V or abs(row[4] - bias[1]) > BIAS_TOLERANCE_V:
+            raise MeasurementError(f"{path}: DT and DF at {row[3]:.4f} and {row[4]:.4f} V, "
+                                   f"not {bias[0]:.4f} and {bias[1]:.4f} V")
+    return [(row[1], row[2]) for row in rows]
 
 
 def _rotated(points):
@@ -60,17 +76,54 @@ def lobe_squares(first, second, steps=2000):
     return above / math.sqrt(2), below / math.sqrt(2)
 
 
-def snm_from_files(force_t, force_f):
+def snm_from_files(force_t, force_f, bias=None):
     """Smaller lobe, in volts. force_t: T swept, F read; force_f: F swept, T read."""
-    first = read_sweep(force_t)
-    second = read_sweep(force_f)
+    first = read_sweep(force_t, bias)
+    second = read_sweep(force_f, bias)
     lobe_a, lobe_b = lobe_squares(first, second)
     return min(lobe_a, lobe_b), lobe_a, lobe_b
 
 
-def main():
+def write_bias_snm(folder, vddm):
+    """SNM, lobe a and lobe b of one cell under each column-write bias, in volts.
+
+    The sweeps of bias NAME are NAME_force_t.txt and NAME_force_f.txt in folder.
+    """
+    found = {}
+    for name, (dt, df) in WRITE_BIASES.items():
+        found[name] = snm_from_files(os.path.join(folder, f"{name}_force_t.txt"),
+                                     os.path.join(folder, f"{name}_force_f.txt"),
+                                     bias=(dt * vddm, df * vddm))
+    return found
+
+
+def supply(name):
+    text = os.environ.get(name)
+    if not text:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} is not a number: {text!r}")
+    if not 0 < value < 5:
+        raise MeasurementError(f"{name} = {value} V is no supply")
+    return value
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        if argv == ["--write-bias"]:
+            found = write_bias_snm(folder, supply("SIGNOFF_VDDM_LO"))
+            for name, (snm, lobe_a, lobe_b) in found.items():
+                print(f"snm_{name}_lobe_a_mv = {lobe_a * 1000:.2f}")
+                print(f"snm_{name}_lobe_b_mv = {lobe_b * 1000:.2f}")
+                print(f"snm_{name}_mv = {snm * 1000:.2f}")
+            print(f"snm_mv = {min(snm for snm, _, _ in found.values()) * 1000:.2f}")
+            return 0
+        if argv:
+            raise MeasurementError(f"unknown arguments {' '.join(argv)}")
         snm, lobe_a, lobe_b = snm_from_files(
             os.path.join(folder, "snm_force_t.txt"), os.path.join(folder, "snm_force_f.txt"))
     except MeasurementError as error:

@@ -3,7 +3,8 @@ import os
 
 import pytest
 
-from rawbit.snm import MeasurementError, lobe_squares, read_sweep, snm_from_files
+from rawbit.snm import (MeasurementError, lobe_squares, main, read_sweep, snm_from_files,
+                        write_bias_snm)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -32,6 +33,23 @@ def write_sweep(path, curve, forced_t):
         for index, (x, y) in enumerate(curve):
             sweep = index / (len(curve) - 1)
             handle.write(f" {sweep:.6e} {x:.6e} {sweep:.6e} {y:.6e}\n")
+
+
+def write_biased_sweep(path, curve, dt, df):
+    with open(path, "w") as handle:
+        for index, (x, y) in enumerate(curve):
+            sweep = index / (len(curve) - 1)
+            handle.write(f" {sweep:.6e} {x:.6e} {sweep:.6e} {y:.6e}"
+                         f" {sweep:.6e} {dt:.6e} {sweep:.6e} {df:.6e}\n")
+
+
+def write_biases(folder, thresholds, vddm=0.95, levels=None):
+    """Both biases' sweeps; thresholds maps a bias to the two inverters' switching points."""
+    levels = levels or {"dt_high": (vddm, 0.0), "df_high": (0.0, vddm)}
+    for name, (first, second) in thresholds.items():
+        dt, df = levels[name]
+        write_biased_sweep(folder / f"{name}_force_t.txt", inverter(first, vddm), dt, df)
+        write_biased_sweep(folder / f"{name}_force_f.txt", mirrored(inverter(second, vddm)), dt, df)
 
 
 # KNOWN ANSWERS
@@ -79,6 +97,75 @@ def test_smaller_lobe_is_taken_in_either_order(tmp_path):
         snm, lobe_a, lobe_b = snm_from_files(str(force_t), str(force_f))
         assert snm == pytest.approx(expected, abs=0.005)
         assert snm == min(lobe_a, lobe_b)
+
+
+# COLUMN-WRITE BIAS
+def test_write_bias_known_lobes(tmp_path):
+    write_biases(tmp_path, {"dt_high": (0.30, 0.40), "df_high": (0.45, 0.35)})
+    found = write_bias_snm(str(tmp_path), 0.95)
+    assert found["dt_high"][1:] == pytest.approx((0.30, 0.40), abs=0.005)
+    assert found["df_high"][1:] == pytest.approx((0.45, 0.35), abs=0.005)
+    assert found["dt_high"][0] == pytest.approx(0.30, abs=0.005)
+    assert found["df_high"][0] == pytest.approx(0.35, abs=0.005)
+
+
+def test_write_bias_takes_the_worse_polarity_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDDM_LO", "0.95")
+    for worse, better, expected in (("dt_high", "df_high", 0.25), ("df_high", "dt_high", 0.25)):
+        folder = tmp_path / worse
+        folder.mkdir()
+        write_biases(folder, {worse: (0.25, 0.45), better: (0.40, 0.50)})
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        assert main(["--write-bias"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["snm_mv"]) == pytest.approx(expected * 1000, abs=5)
+        assert float(printed[f"snm_{worse}_mv"]) == pytest.approx(expected * 1000, abs=5)
+        assert float(printed[f"snm_{better}_mv"]) == pytest.approx(400, abs=5)
+
+
+def test_write_bias_with_both_lines_low_fails(tmp_path):
+    # the hold bias instead of the write bias: the deck's alterparam did not take
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)},
+                 levels={"dt_high": (0.0, 0.0), "df_high": (0.0, 0.95)})
+    with pytest.raises(MeasurementError, match="DT and DF"):
+        write_bias_snm(str(tmp_path), 0.95)
+
+
+def test_write_bias_with_the_polarities_swapped_fails(tmp_path):
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)},
+                 levels={"dt_high": (0.0, 0.95), "df_high": (0.95, 0.0)})
+    with pytest.raises(MeasurementError, match="DT and DF"):
+        write_bias_snm(str(tmp_path), 0.95)
+
+
+def test_write_bias_at_another_supply_fails(tmp_path):
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)})
+    with pytest.raises(MeasurementError, match="DT and DF"):
+        write_bias_snm(str(tmp_path), 1.0)
+
+
+def test_write_bias_missing_sweep_fails(tmp_path):
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)})
+    (tmp_path / "df_high_force_f.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        write_bias_snm(str(tmp_path), 0.95)
+
+
+def test_write_bias_sweep_without_its_write_lines_fails(tmp_path):
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)})
+    write_sweep(tmp_path / "dt_high_force_t.txt", inverter(0.4, 0.95), True)
+    with pytest.raises(MeasurementError, match="columns"):
+        write_bias_snm(str(tmp_path), 0.95)
+
+
+def test_write_bias_without_its_supply_fails(tmp_path, monkeypatch):
+    write_biases(tmp_path, {"dt_high": (0.4, 0.4), "df_high": (0.4, 0.4)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDDM_LO", raising=False)
+    assert main(["--write-bias"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDDM_LO", "0.95V")
+    assert main(["--write-bias"]) == 1
+    assert main(["--write-bias", "--other"]) == 1
 
 
 # BAD INPUT
