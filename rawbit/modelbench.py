@@ -478,6 +478,14 @@ def measures(text, names, source):
     return found
 
 
+def access_error(predicted_ns, measured_ns):
+    """The model's read access against the transistors', in percent of the transistors'."""
+    for name, value in (("model", predicted_ns), ("transistor", measured_ns)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"{name} read access of {value} ns")
+    return abs(predicted_ns - measured_ns) / measured_ns * 100
+
+
 # CONTROLLER AND DECK CONSTANTS
 def read_windows_ns():
     """RE high time per mode: the controller's read window in cycles of the access bench."""
@@ -566,7 +574,11 @@ def main(argv=None):
         return 0
     for read in model.transistor:
         mode = read["mode"]
-        error = abs(predicted[mode] - read["t_access_ns"]) / read["t_access_ns"] * 100
+        try:
+            error = access_error(predicted[mode], read["t_access_ns"])
+        except BenchError as problem:
+            print(f"{prefix}: {mode} mode: {problem}", file=sys.stderr)
+            return 1
         print(f"tran_access_{mode}_ns = {read['t_access_ns']:.4f}")
         print(f"tran_read_errors_{mode} = {read['read_errors']:.0f}")
         print(f"access_error_{mode}_pct = {error:.2f}")
