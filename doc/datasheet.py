@@ -24,6 +24,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 DATASHEET = os.path.join(HERE, "datasheet.md")
 RTL = os.path.join(ROOT, "rtl", "rk_ctrl.sv")
+FLOW_CONFIG = os.path.join(ROOT, "flow", "config.mk")
+FLOW_CONSTRAINTS = os.path.join(ROOT, "flow", "constraint.sdc")
 DPI = 100
 # PNGs are drawn here first, so that a failed run leaves doc/ as it was
 STAGE = None
@@ -200,7 +202,55 @@ def format_number(value):
     return f"{value:.4g}"
 
 
+# ROWS WITHOUT A CORNER
+# signoff files the rows of a no_corners bench under tt; the flow times its own corners.
+def corner_free(config, row):
+    """The no_corners reason of the row's bench, or None."""
+    bench = row["figure"].split(".")[0]
+    for entry in config.config["bench"]:
+        if entry["name"] == bench:
+            return entry.get("no_corners")
+    return None
+
+
+def flow_corners():
+    """The Liberty corner of each of the flow's timing corners, and its derate."""
+    with open(need_file(FLOW_CONFIG)) as handle:
+        config = handle.read()
+    libraries = {}
+    for corner in ("slow", "fast"):
+        match = re.search(rf"^export {corner.upper()}_LIB_FILES\s*=\s*\S*/sky130_fd_sc_hd__(\w+)\.lib\s*$",
+                          config, re.MULTILINE)
+        if not match:
+            raise DatasheetError(f"{shown(FLOW_CONFIG)}: no single Liberty file of the {corner} corner")
+        libraries[corner] = match.group(1)
+    with open(need_file(FLOW_CONSTRAINTS)) as handle:
+        constraints = handle.read()
+    factors = {}
+    for side in ("early", "late"):
+        match = re.search(rf"^set_timing_derate -{side} ([0-9.]+)\s*$", constraints, re.MULTILINE)
+        if not match:
+            raise DatasheetError(f"{shown(FLOW_CONSTRAINTS)}: no {side} derate")
+        factors[side] = float(match.group(1))
+    early, late = (1 - factors["early"]) * 100, (factors["late"] - 1) * 100
+    if abs(early - late) < 1e-9:
+        return libraries, f"{late:.3g}% derate"
+    return libraries, f"{late:.3g}% late and {early:.3g}% early derate"
+
+
+def slack_corner(row):
+    match = re.fullmatch(r"flow\.(?:setup|hold)_slack_(slow|fast)_ns", row["figure"])
+    return match.group(1) if match else None
+
+
 def conditions(config, row):
+    reason = corner_free(config, row)
+    if reason:
+        corner = slack_corner(row)
+        if corner:
+            libraries, derate = flow_corners()
+            return f"the flow's {corner} corner, {libraries[corner]}, {derate}"
+        return f"no corner: {reason}"
     corners = row.get("corners", config.corner_names)
     parts = ["every corner" if sorted(corners) == sorted(config.corner_names) else ", ".join(corners)]
     names = {"vdd": "VDDL", "vddm_hi": "VDDM", "vddm_lo": "VDDM"}
@@ -305,14 +355,19 @@ def row_table(config, rows):
         summary = summarise(config, row)
         cells = [row["about"], conditions(config, row)]
         if summary["measured"]:
-            if summary["typical"] is None:
+            worst_at = summary["worst"]["where"]
+            if corner_free(config, row):
+                corner = slack_corner(row)
+                worst_at = flow_corners()[0][corner] if corner else "one run"
+                typical = "no corner"
+            elif summary["typical"] is None:
                 typical = "no tt run"
             elif summary["typical_count"] == 1:
                 typical = format_number(summary["typical"])
             else:
                 typical = f"{format_number(summary['typical'])} (mean of {summary['typical_count']})"
             cells += [format_number(summary["least"]), typical, format_number(summary["greatest"]),
-                      limit_text(row), row.get("unit", ""), summary["worst"]["where"],
+                      limit_text(row), row.get("unit", ""), worst_at,
                       summary["source"], summary["status"]]
         else:
             reason = summary["reason"]
@@ -869,7 +924,9 @@ def run_section(run, run_name, waves_folder, model_folder, model_name):
     lines += ["", "Min, Typ and Max run over every corner, temperature, supply pair and sample that "
               "the row names. Typ is the value at tt, or the mean of the tt runs where there are "
               "several (two temperatures or the mismatch samples). Worst at is the run nearest the "
-              "limit. The sources are:", "",
+              "limit. The controller's bench, its reset test and its flow run once, at no process "
+              "corner of the macro; each slack row names the Liberty corner at which the flow "
+              "timed it. The sources are:", "",
               "- schematic: every device from its xschem schematic, with estimated wire loads.",
               "- extracted slice: every column's slice (rows 0 to 3 with its precharge, write driver, "
               "sense and latch) from its extracted layout, C only; rows 4 to 15, the row decoder and "
