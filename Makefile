@@ -131,8 +131,13 @@ CROSS_RUNS := $(call cross_supplies,column_low,0.95 1.05,vddm_lo) \
 	$(foreach b,wm snm,$(foreach c,$(CROSS_CORNERS),$(foreach t,$(CROSS_TEMPS),$(b)+$(c)+temp_$(t)))) \
 	$(call cross_supplies,lvlup_hold,0.95 1.05 1.62 1.98,vddm_lo)
 
+# The commit and date of the tree that ran go into tree.txt, and so into the document.
+TREE_RECORD = commit=$$(git describe --always --dirty) && printf 'commit %s\ndate %s\n' "$$commit" "$$(date +%F)"
+
 crossings: netlists layout
 	rm -rf build/crossings
+	@mkdir -p build/crossings
+	$(TREE_RECORD) > build/crossings/tree.txt
 	$(MAKE) -j $(CROSS_JOBS) crossing-runs
 	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md
 
@@ -153,6 +158,8 @@ build/crossings/%.status:
 # The whole macro through a mode change at tt; doc/crossings.md is written again from
 # both targets' runs, so make crossings must have run first.
 mode-change: netlists tb layout
+	$(TREE_RECORD) > build/mode_change.tree
 	signoff sim signoff/rawbit.toml mode_change --corner tt -j 1 --out build/mode_change \
 		> build/mode_change.log 2>&1; echo $$? > build/mode_change.status
+	mkdir -p build/mode_change && mv build/mode_change.tree build/mode_change/tree.txt
 	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md
