@@ -23,7 +23,7 @@ def run_loopback(deck, library, settings):
 
 
 def loopback(**settings):
-    return run_loopback("benches/tb/loopback.sp", LIBRARY, settings)
+    return run_loopback("tests/cases/loopback.sp", LIBRARY, settings)
 
 
 @pytest.mark.parametrize("mode", [0, 1])
@@ -48,7 +48,7 @@ def test_run_stopped_halfway_counts_every_missing_read():
 # MODE CHANGE
 def mode_loopback(**settings):
     library = os.path.join(ROOT, "build", "tb", "rk_mode_bench.so")
-    return run_loopback("benches/tb/mode_loopback.sp", library, settings)[0]
+    return run_loopback("tests/cases/mode_loopback.sp", library, settings)[0]
 
 
 def test_mode_change_in_order_reads_no_error():

@@ -1,5 +1,5 @@
 * rawbit-keeper: rk_bench through d_cosim against a behavioural stand-in of the macro
-* Run as ngspice -b benches/tb/loopback.sp from the folder holding build/tb/rk_bench.so
+* Run as ngspice -b tests/cases/loopback.sp from the folder holding build/tb/rk_bench.so
 * (benches/tb/build.sh build/tb). -D mode=1 selects the low mode, -D fault=1 sticks DO[5]
 * of the stand-in at 0, -D half=1 stops the run halfway.
 

@@ -1,5 +1,5 @@
 * rawbit-keeper: rk_mode_bench through d_cosim against a behavioural stand-in of the macro
-* Run as ngspice -b benches/tb/mode_loopback.sp from the folder holding
+* Run as ngspice -b tests/cases/mode_loopback.sp from the folder holding
 * build/tb/rk_mode_bench.so (benches/tb/build.sh build/tb). -D fault=1 sticks DO[5] of the
 * stand-in at 0, -D order=1 lowers VDDM before the mode is set, -D order=2 never raises it.
 

@@ -191,7 +191,7 @@ The first mode-change bench took an adc_bridge on VDDM at 1.6 V as "VDDM low", b
 bridge gives 1 above its threshold. Against the behavioural stand-in of the macro the
 checker then counted every read as made at the other mode's VDDM (512 errors) and the
 order of mode and VDDM as broken. The bit is now vddm_fast (VDDM in the fast range) and
-rk_mode_bench inverts it. The stand-in (benches/tb/mode_loopback.sp) then gives 0 errors,
+rk_mode_bench inverts it. The stand-in (tests/cases/mode_loopback.sp) then gives 0 errors,
 16 with VDDM lowered before the mode is set, 272 with VDDM never raised, and 32 with one
 DO bit stuck low.
 
