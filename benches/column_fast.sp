@@ -3,6 +3,7 @@
 .param vddm={vddm_hi} tmax=0.5n
 .param su=1 wl=1 wh=1 ra=1 re=2 rl=1 pc=1
 .include $ROOT/benches/inc/column.spice
+.include $ROOT/benches/inc/column_reads.spice
 .include $ROOT/benches/inc/rk_loadcol.spice
 .include $ROOT/benches/inc/rk_drive.spice
 .include $ROOT/spice/rk_column.spice

@@ -1,12 +1,14 @@
-* rk_loadcol: the share of one other column on rows 5 and 10
+* rk_loadcol: the share of one other column on rows 0, 3, 5 and 10
 
-* The two cells on the rows that the column bench uses, with the column periphery that
-* sets their bit lines and write data. Left out: the column's other 14 cells, which are
+* The four cells on the rows that the column bench uses, with the column periphery that
+* sets their bit lines and write data. Left out: the column's other 12 cells, which are
 * capacitors here, and its level-up latch, which loads only SQ0 and SQ1.
 
-.subckt rk_loadcol WLW5 WLR5 VG5 WLW10 WLR10 VG10 PCB WD WEN VDDM VSS
+.subckt rk_loadcol WLW0 WLR0 VG0 WLW3 WLR3 VG3 WLW5 WLR5 VG5 WLW10 WLR10 VG10 PCB WD WEN VDDM VSS
 
-* CELLS, ROWS 5 AND 10
+* CELLS, ROWS 0, 3, 5 AND 10
+x0 WLW0 WLR0 DT DF QT QF VG0 VDDM VSS rk_cell
+x3 WLW3 WLR3 DT DF QT QF VG3 VDDM VSS rk_cell
 x5 WLW5 WLR5 DT DF QT QF VG5 VDDM VSS rk_cell
 x10 WLW10 WLR10 DT DF QT QF VG10 VDDM VSS rk_cell
 
@@ -22,11 +24,17 @@ xsense QT QF SQ0 SQ1 VDDM VSS rk_sense
 * M11).
 cqt QT VSS 31f
 cqf QF VSS 31f
-cdt DT VSS 48f
-cdf DF VSS 48f
+cdt DT VSS 45f
+cdf DF VSS 45f
 
 * ROW LINES, THIS COLUMN'S SHARE
 * 3.1 fF a cell, the top of the drawn slice's 2.1 to 3.1 fF
+cwlw0 WLW0 VSS 3.1f
+cwlr0 WLR0 VSS 3.1f
+cvg0 VG0 VSS 3.1f
+cwlw3 WLW3 VSS 3.1f
+cwlr3 WLR3 VSS 3.1f
+cvg3 VG3 VSS 3.1f
 cwlw5 WLW5 VSS 3.1f
 cwlr5 WLR5 VSS 3.1f
 cvg5 VG5 VSS 3.1f
