@@ -32,6 +32,22 @@ Xwrite_enable WLE write_enable VDDM VSS rk_row_buffer
 * read_bar drives the read NOR of every row
 Xread_bar RE read_bar VDDM VSS rk_row_fanout
 
+* VERTICAL LINES
+* The eight predecode lines, write_enable and read_bar run the height of the 16 rows,
+* 116.5 um at the 7.28 um row pitch, each on its own metal2 track. Estimate 0.17 fF/um:
+* in the drawn slice's extraction the read rails QT and QF, metal2 tracks 40.9 um long
+* across the cells and periphery, carry 6.65 and 7.18 fF of wiring.
+cw_lower0 lower_0 VSS 20f
+cw_lower1 lower_1 VSS 20f
+cw_lower2 lower_2 VSS 20f
+cw_lower3 lower_3 VSS 20f
+cw_upper0 upper_0 VSS 20f
+cw_upper1 upper_1 VSS 20f
+cw_upper2 upper_2 VSS 20f
+cw_upper3 upper_3 VSS 20f
+cw_write_enable write_enable VSS 20f
+cw_read_bar read_bar VSS 20f
+
 * ROW 0
 * read_select drives VG in one stage and WLR in two, so VG falls before WLR rises
 Xrow0 lower_0 upper_0 row_0 VDDM VSS rk_row_nor2
