@@ -281,8 +281,8 @@ def chain_deck(env, static, names):
                   f"xwlr_{k} rlow_{k} wlr_{k} vddm_{k} 0 rk_row_wldrv",
                   f"cvgw_{k} vg_{k} 0 {COLUMNS * ROW_WIRE['vg']:.4g}",
                   f"cwlrw_{k} wlr_{k} 0 {COLUMNS * ROW_WIRE['wlr']:.4g}"]
-        # The read row is a quad row, as in the access bench: the selected cells are plain
-        # cells on each slice's bit lines, and the slices' own rows stay idle.
+        # The read row is a quad row, as in the access bench's first reads: the selected
+        # cells are plain cells on each slice's bit lines, and the slices' own rows stay idle.
         for side in "ab":
             lines += [f"xs{side}_{k} 0 0 0 0 0 0 0 0 vddm_{k} vddm_{k} vddm_{k} vddm_{k} vddl 0 0"
                       f" do{side}_{k} qt{side}_{k} qf{side}_{k} dt{side}_{k} df{side}_{k}"

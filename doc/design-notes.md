@@ -243,3 +243,34 @@ slow, the opposite stacks' leakage too strong) on ln(I). The same samples then g
 about 3.6e-4 a bit at ss_cold 0.95 V (the note above) and below 1e-13 at tt. Test:
 tests/test_model.py works both tails from the fitted laws and shows a Gaussian on I
 failing more often.
+
+## Benches: read-data edges resolved by one or two time points
+Comparing the one-column bench with the whole array at tt, we found that the solver
+crosses the sense and read-data edges in steps as long as the deck's TMAX: in the
+low-mode column run (TMAX 1 ns) there were two time points in the 2 ns over which SQ and
+DO switch, so DO's crossing, and with it the access figure, came from a straight line
+between points about 1 ns apart. The same decks rerun with TMAX 50 ps (copies of the
+signoff runs, extracted slice in the schematic array, after the row decoder's wire
+loads) gave:
+
+| bench, TMAX | t_access at its TMAX | at 50 ps | analysis time, its TMAX and 50 ps |
+|---|---|---|---|
+| access_fast, 0.5 ns | 1.330 ns | 1.241 ns | 87 s, 212 s |
+| access_low, 0.5 ns | 5.780 ns | 5.570 ns | 136 s, 840 s |
+| column_fast, 0.5 ns | 1.359 ns | 1.269 ns | 31 s, 89 s |
+| column_low, 1 ns | 5.474 ns | 5.723 ns | 39 s, 360 s |
+
+Single reads moved more: before the row decoder had wire loads, the column bench's low-mode
+read of row 3 gave 4.57 ns at 1 ns and 5.57 ns at 50 ps. So a figure at the decks'
+TMAX can be off by several percent at tt, and a change in the circuit below that size
+cannot be seen in it. The decks keep their TMAX for now. A finer TMAX costs 2.4 to 9 times
+the analysis time; time points forced only over each read window would cost less.
+
+## Model: the one-column bench as its transistor reference
+The model bench compares its access with its own whole-array reads, two runs of 4.1 GB a
+corner. The column bench (1.7 GB a run) was tried as a cheaper reference, with the same
+reads of a drawn and a quad row. At tt and TMAX 50 ps its slowest read is 2.3% later than
+the whole array's in the fast mode (1.269 against 1.241 ns) and 2.7% in the low mode
+(5.723 against 5.570 ns); the read of row 3 alone, the same row in both, differs by 2.0%
+and 3.9%. At ss_cold, at the decks' TMAX, the column bench gave 2.29 ns against 1.97 ns
+fast and 19.76 ns against 18.89 ns low. The model bench keeps its whole-array reads.
