@@ -474,7 +474,7 @@ def transient_plots(folder):
     # the write of word 5 takes cycles 0 to 2 after the 5 ns start
     write = panel_figure(4, 22, [["dt", "df", "wlw5"], ["t", "f"]],
                          "Write of 1 over a stored 0, fast mode", os.path.join(HERE, "write_tt.png"))
-    # the last read, word 5, follows two writes and one read: cycles 11 to 16
+    # the read of word 5 follows two writes and one read: cycles 11 to 16
     read = panel_figure(59, 86, [["re", "wlr5", "vg5"], ["qt", "qf"], ["sq0", "sq1", "do4"]],
                         "Read of 1, fast mode", os.path.join(HERE, "read_tt.png"))
     return write, read, name, kind, run
