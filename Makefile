@@ -90,9 +90,9 @@ signoff: netlists tb layout
 		wait $${entry%%:*} || status=1; cat build/signoff-$${entry##*:}.log; done; \
 	echo "open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
-# CPU time and peak memory per bench, from the last signoff run's ngspice logs
+# CPU time and peak memory per bench and fault, from the last signoff runs' ngspice logs
 runcost:
-	$(PYTHON) -m rawbit.runcost build/signoff/rawbit
+	$(PYTHON) -m rawbit.runcost $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 
 test: netlists tb layout unit signoff
 

@@ -1,6 +1,8 @@
-"""CPU time and peak memory per bench, from the ngspice logs of one signoff run.
+"""CPU time and peak memory per bench, from the ngspice logs of signoff runs.
 
-A command bench's run keeps cost.txt (rawbit.cost) in place of one ngspice log."""
+Each signoff output folder gives its own benches (spec/) and the benches of every planted
+fault (faults/NAME/run/spec/). A command bench's run keeps cost.txt (rawbit.cost) in place
+of one ngspice log."""
 
 import os
 import re
@@ -79,22 +81,60 @@ def bench_costs(folder):
     return costs
 
 
+def config_costs(folder):
+    """[(part, costs)] of one signoff output folder: its own benches, then each fault's.
+
+    A fault that ran no bench (an LVS or logic fault) gives a part with no costs."""
+    parts = [("main", bench_costs(folder))]
+    faults = os.path.join(folder, "faults")
+    if os.path.isdir(faults):
+        for fault in sorted(os.listdir(faults)):
+            run = os.path.join(faults, fault, "run")
+            if not os.path.isdir(run):
+                continue
+            if os.path.isdir(os.path.join(run, "spec")):
+                parts.append((f"fault {fault}", bench_costs(run)))
+            else:
+                parts.append((f"fault {fault}", {}))
+    return parts
+
+
 def table(costs):
-    lines = ["| bench | runs | CPU, min | longest run, min | peak memory, GB |",
-             "|---|---|---|---|---|"]
-    for bench, (runs, analysis, longest, peak) in sorted(costs.items()):
-        lines.append(f"| {bench} | {runs} | {analysis / 60:.1f} | {longest / 60:.1f} "
-                     f"| {peak / 1000:.2f} |")
-    total = sum(entry[1] for entry in costs.values())
-    lines.append(f"| all | {sum(entry[0] for entry in costs.values())} | {total / 60:.1f} | | |")
+    return tables([("", [("main", costs)])])
+
+
+def tables(configs):
+    """One table over [(configuration, [(part, costs)])], with a total for each
+    configuration and one for all."""
+    lines = ["| configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |",
+             "|---|---|---|---|---|---|---|"]
+    grand_runs, grand = 0, 0.0
+    for config, parts in configs:
+        config_runs, config_total = 0, 0.0
+        for part, costs in parts:
+            if not costs:
+                lines.append(f"| {config} | {part} | no bench run | 0 | 0.0 | | |")
+                continue
+            for bench, (runs, analysis, longest, peak) in sorted(costs.items()):
+                lines.append(f"| {config} | {part} | {bench} | {runs} | {analysis / 60:.1f} "
+                             f"| {longest / 60:.1f} | {peak / 1000:.2f} |")
+                config_runs += runs
+                config_total += analysis
+        lines.append(f"| {config} | all | | {config_runs} | {config_total / 60:.1f} | | |")
+        grand_runs += config_runs
+        grand += config_total
+    if len(configs) > 1:
+        lines.append(f"| all | | | {grand_runs} | {grand / 60:.1f} | | |")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m rawbit.runcost SIGNOFF_OUT_FOLDER")
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m rawbit.runcost SIGNOFF_OUT_FOLDER...")
     try:
-        print(table(bench_costs(argv[1])))
+        configs = [(os.path.basename(os.path.normpath(folder)), config_costs(folder))
+                   for folder in argv[1:]]
+        print(tables(configs))
     except CostError as error:
         raise SystemExit(f"runcost: {error}")
 

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from rawbit.runcost import CostError, bench_costs, run_cost, table
+from rawbit.runcost import CostError, bench_costs, config_costs, run_cost, table, tables
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "runcost_log")
 
@@ -35,8 +35,8 @@ def test_runs_add_up_and_the_worst_is_kept_in_both_orders(tmp_path):
 def test_table_in_minutes_and_gigabytes(tmp_path):
     make_run(tmp_path, "macro_fast", "tt", 960.0, 1200.0, 4600.0)
     text = table(bench_costs(str(tmp_path)))
-    assert "| macro_fast | 1 | 16.0 | 20.0 | 4.60 |" in text
-    assert "| all | 1 | 16.0 | | |" in text
+    assert "|  | main | macro_fast | 1 | 16.0 | 20.0 | 4.60 |" in text
+    assert "|  | all | | 1 | 16.0 | | |" in text
 
 
 # MISSING OR GARBLED INPUT
@@ -117,3 +117,49 @@ def test_cost_runner_without_run_folder_fails(tmp_path):
     status = subprocess.call([sys.executable, "-m", "rawbit.cost", "true"], env=env,
                              cwd=os.path.dirname(os.path.dirname(__file__)))
     assert status != 0
+
+
+# CONFIGURATIONS AND FAULTS
+def make_fault_run(root, fault, bench, run, analysis):
+    make_run(os.path.join(root, "faults", fault, "run"), bench, run, analysis, analysis, 10.0)
+
+
+def test_faults_are_parts_of_their_configuration(tmp_path):
+    make_run(tmp_path, "wm", "tt", 60.0, 61.0, 50.0)
+    make_fault_run(tmp_path, "vg_small", "access_fast", "tt", 120.0)
+    make_fault_run(tmp_path, "vg_small", "access_fast", "ss_cold", 180.0)
+    os.makedirs(tmp_path / "faults" / "label_swap" / "run")
+    parts = config_costs(str(tmp_path))
+    assert [part for part, _ in parts] == ["main", "fault label_swap", "fault vg_small"]
+    assert parts[2][1]["access_fast"] == [2, 300.0, 180.0, 10.0]
+    assert parts[1][1] == {}
+
+
+def test_totals_per_configuration_and_overall(tmp_path):
+    rawbit = tmp_path / "rawbit"
+    slice_ = tmp_path / "slice"
+    make_run(rawbit, "macro_fast", "tt", 600.0, 600.0, 4400.0)
+    make_fault_run(rawbit, "vg_small", "access_fast", "tt", 120.0)
+    make_run(slice_, "column_low", "s1", 30.0, 30.0, 1700.0)
+    os.makedirs(slice_ / "faults" / "label_swap" / "run")
+    text = tables([("rawbit", config_costs(str(rawbit))), ("slice", config_costs(str(slice_)))])
+    assert "| rawbit | fault vg_small | access_fast | 1 | 2.0 | 2.0 | 0.01 |" in text
+    assert "| rawbit | all | | 2 | 12.0 | | |" in text
+    assert "| slice | fault label_swap | no bench run | 0 | 0.0 | | |" in text
+    assert "| slice | all | | 1 | 0.5 | | |" in text
+    assert text.splitlines()[-1] == "| all | | | 3 | 12.5 | | |"
+
+
+def test_crashed_fault_run_fails(tmp_path):
+    make_run(tmp_path, "wm", "tt", 1.0, 1.0, 1.0)
+    folder = tmp_path / "faults" / "vg_small" / "run" / "spec" / "access_fast" / "tt"
+    os.makedirs(folder)
+    shutil.copy(os.path.join(CASES, "ngspice_crashed.log"), folder / "run.log")
+    with pytest.raises(CostError, match="no analysis time"):
+        config_costs(str(tmp_path))
+
+
+def test_main_needs_a_folder():
+    from rawbit.runcost import main
+    with pytest.raises(SystemExit, match="usage"):
+        main(["runcost"])
