@@ -282,6 +282,9 @@ def cells_of(folder):
 
 
 COMMAND_SOURCES = {"model": "model", "model_fit": "model", "ctrl": "RTL simulation", "flow": "routed controller"}
+# What holds the drawn slice in each bench that is not the whole array
+SCOPES = {"column_fast": "a schematic column", "column_low": "a schematic column",
+          "droop": "two schematic columns", "slice_rw": "the schematic row decoder"}
 
 
 def source(config, row, values):
@@ -290,18 +293,22 @@ def source(config, row, values):
         return COMMAND_SOURCES[bench]
     kinds = set()
     for value in values:
-        extracted, _ = cells_of(config.run_folder(bench, value["where"]))
+        extracted, schematic = cells_of(config.run_folder(bench, value["where"]))
         if value["netlist"] == "layout" and not extracted:
             raise DatasheetError(f"{config.name}: {row['name']} at {value['where']} is labelled "
                                  "layout but its run holds no extracted cell")
         if not extracted:
             kinds.add("schematic")
-        elif extracted == {"rk_slice"}:
-            kinds.add("extracted slice")
+            continue
+        if extracted == {"rk_slice"}:
+            kind = "extracted slice"
         elif "rk_slice" in extracted and all(cell.startswith("sky130_fd_sc_hd__") for cell in extracted - {"rk_slice"}):
-            kinds.add("extracted slice and buffers")
+            kind = "extracted slice and kit buffers"
         else:
-            kinds.add("extracted " + ", ".join(sorted(extracted)))
+            kind = "extracted " + ", ".join(sorted(extracted))
+        if schematic:
+            kind += " in " + SCOPES.get(bench, "a schematic array")
+        kinds.add(kind)
     if len(kinds) != 1:
         raise DatasheetError(f"{config.name}: the runs of {row['name']} held different netlists: {sorted(kinds)}")
     return kinds.pop()

@@ -92,10 +92,12 @@ def config_costs(folder):
             run = os.path.join(faults, fault, "run")
             if not os.path.isdir(run):
                 continue
+            # signoff runs the checks that the faults must fail once more on a clean copy
+            part = f"clean copy, {fault[6:]}" if fault.startswith("clean-") else f"fault {fault}"
             if os.path.isdir(os.path.join(run, "spec")):
-                parts.append((f"fault {fault}", bench_costs(run)))
+                parts.append((part, bench_costs(run)))
             else:
-                parts.append((f"fault {fault}", {}))
+                parts.append((part, {}))
     return parts
 
 

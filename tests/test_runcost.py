@@ -129,10 +129,13 @@ def test_faults_are_parts_of_their_configuration(tmp_path):
     make_fault_run(tmp_path, "vg_small", "access_fast", "tt", 120.0)
     make_fault_run(tmp_path, "vg_small", "access_fast", "ss_cold", 180.0)
     os.makedirs(tmp_path / "faults" / "label_swap" / "run")
+    make_fault_run(tmp_path, "clean-spec", "access_fast", "tt", 100.0)
     parts = config_costs(str(tmp_path))
-    assert [part for part, _ in parts] == ["main", "fault label_swap", "fault vg_small"]
-    assert parts[2][1]["access_fast"] == [2, 300.0, 180.0, 10.0]
-    assert parts[1][1] == {}
+    assert [part for part, _ in parts] == ["main", "clean copy, spec", "fault label_swap",
+                                           "fault vg_small"]
+    assert parts[3][1]["access_fast"] == [2, 300.0, 180.0, 10.0]
+    assert parts[2][1] == {}
+    assert parts[1][1]["access_fast"] == [1, 100.0, 100.0, 10.0]
 
 
 def test_totals_per_configuration_and_overall(tmp_path):

@@ -53,6 +53,21 @@ In the kit's model files the corner named sf has the fast NMOS and slow PMOS (NM
 NMOS against PMOS were therefore checked at both, and the write margin and SNM are
 lowest at fs.
 
+## rk_lvlup: set NMOS against the latch PMOS at fs, 0 C
+The latch is sized so that its SQ-driven NMOS, with 0.95 V on its gate, carries twice
+the current of the latch PMOS at VDDL 1.98 V. The locked corners run fs only at 70 C,
+and fs has the kit's slowest NMOS with its fast PMOS, so the ratio was measured at fs,
+0 C as well, with both devices' drains held at VDDL/2 (benches/lvlup_ratio.sp). With the
+kit's combined models, which signoff and every bench here load, it is 2.64 at fs, 0 C
+and 2.33 at fs, 70 C without mismatch, 7.1 at sf, 0 C, and 2.66 for the lowest of 30
+samples at fs, 0 C (`signoff sim signoff/rawbit.toml lvlup_ratio --corner fs_hot,sf_cold`,
+schematic), so the sizes stay. Two hazards were seen on the way. The kit's older library
+(libs.tech/ngspice/sky130.lib.spice, section fs) gives only 1.27 for the same devices at
+fs, 0 C. In both model sets a finger of 2.52 um or wider falls in a bin where the NMOS at
+0.95 V carries less than a tenth of the current of a 2.2 um finger, so the set NMOS must not
+be widened past 2.5 um a finger. The rows lvlup_ratio and lvlup_ratio_fs_cold now hold
+the 2x at every corner.
+
 ## rk_rowdec: WLR late at 0.95 V
 In the first cut WLR reached 90% 10.06 ns after RE at ss, 0 C, VDDM 0.95 V, past the
 10 ns row-driver budget: the read NOR's series PMOS (4 um) raised read_select slowly.
