@@ -112,6 +112,47 @@ but made the fast access bench four times slower (284 s against 70 s) and moved 
 figure by 7%. The benches keep the default trapezoidal method. The ringing goes on for
 several periods in a circuit with no inductance, so we take it as numerical.
 
+## Simulation: where a whole-macro run spends its time
+A whole-macro run is the controller through d_cosim around 28,986 equations: each kit
+FET brings three body nodes (rbodymod=1) and two source and drain nodes (nrd, nrs), and
+the deck is 888,019 lines. At tt in the fast mode (trapezoidal rule, trtol cut to 1 by
+the XSPICE devices, before the row decoder had wire loads) it took 1,094.6 s of analysis
+for 14,090 time points, of which 3,483 were rejected, with 4.0 Newton iterations a point.
+Device evaluation took 763 s (70%), factoring 137 s, solving 27 s and the truncation
+error 44 s. The points sit in the first nanosecond after each clock edge of an active
+cycle (40 to 65 a 5 ns cycle), while a quiet cycle takes two: the clock events do not
+force steps, and after each dac_bridge edge the step starts again near 1 ps. So the
+cost is the number of points that the DO, SQ and bit-line edges need, times the device
+evaluations of every point.
+
+Each setting below was run at tt against the same deck with the old settings, and
+judged as the comparison asks: every read's DO and SQ values at its sample point equal,
+each DO edge within 2% of that read's access time, and no more overshoot on DO.
+
+| mode | settings | analysis | points | values | DO edges, mean and worst shift | DO past its rail |
+|---|---|---|---|---|---|---|
+| fast | trap, trtol 1 (as run) | 1,094.6 s | 10,409 accepted | | | 17 mV |
+| fast | trap, xtrtol 7 | 544 s | | not kept | up to 136 ps, 11% | 157 mV |
+| fast | trap, xtrtol 3 | 663 s | | not kept | up to 4.0% | 155 mV |
+| fast | trap, xtrtol 2 | 818 s | | not kept | up to 2.9% | 132 mV |
+| fast | trap, xtrtol 7, xmu 0.4 | 502 s | | not kept | up to 7.3% | 87 mV |
+| fast | gear, xtrtol 7 | 703 s | | not kept | -18 ps, 37 ps (4.1%) | 29 mV |
+| fast | gear, trtol 1 | 1,377 s | | not kept | -5 ps, 1.27% | |
+| low | trap, trtol 1 (as run) | 1,340.5 s | 16,189 (12,322 accepted) | | | 98.5 mV |
+| low | gear, xtrtol 7 | 940.9 s | 10,743 (8,542 accepted) | equal | -272 ps, 680 ps (12.0%) | 17.8 mV |
+
+The fast-mode runs were made on the circuit before the row decoder's wire loads, and
+their folders, with the values at the sample points, were lost with the machine that ran
+them; the figures above are from the record of each run. The low-mode pair ran on
+commit a993bf0's circuit. Gear integration removes the
+ringing on DO that the trapezoidal rule shows (98.5 mV over VDDL in the low mode, the
+0.1 V of the datasheet's read transient), but only at trtol 1, where it is slower than
+the trapezoidal rule. Every setting cheap enough to matter moves the DO edges by 4 to
+12% of the access time, because with a looser truncation-error bound the solver steps
+over the read-data edges. The whole-macro decks therefore keep their settings, and
+signoff's [spice] options, which reach every bench, are unchanged, so the access and
+model figures do not move. CI stays above its 30 minutes (signoff/pending, ci-time).
+
 ## Bench: cells metastable after the operating point at 1.8 V
 Without .ic lines, the operating point at VDDM 1.8 V leaves some cells with T and F at
 about 0.82 V. The first datasheet transient showed such a cell settling when DT rose,
