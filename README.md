@@ -81,23 +81,24 @@ take the lowest of 30 fixed-seed mismatch samples at every corner. doc/datasheet
 gives every figure's minimum, typical and maximum from the same run.
 
 The whole-array benches simulate every column's slice from its extracted netlist
-(C only) and the other twelve rows, the row decoder and the kit buffers from their
-schematics. signoff labels such a figure "met on the schematic" because of those cells;
-`make extracted` checks that each run of the access, droop and model benches held the
-extracted slice, and signoff/pending keeps the label as a tool item.
+(C only), the kit's buffers from their extracted layouts, and the other twelve rows and
+the row decoder from their schematics: "extracted slice in a schematic array" below.
+signoff labels such a figure "met on the schematic", as it documents for a bench that
+holds schematic cells, and the rows that must hold the drawn slice name it
+(`cell = "rk_slice"`).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in the schematic array |
-| Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in the schematic array |
-| Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in the schematic array |
-| Read access, fast mode | 5 ns | 1.83 ns | ss_cold at 70 C | extracted slice in the schematic array |
-| Read access, low mode | 100 ns | 18.9 ns | ss_cold | extracted slice in the schematic array |
+| Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
+| Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
+| Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in a schematic array |
+| Read access, fast mode | 5 ns | 1.83 ns | ss_cold at 70 C | extracted slice in a schematic array |
+| Read access, low mode | 100 ns | 18.9 ns | ss_cold | extracted slice in a schematic array |
 | Write margin at 0.95 V | at least 200 mV | 320 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
-| Bit-line droop, low mode, one read window | 10% of VDDM | 1.81% | ff_hot | extracted slice in the schematic array |
-| Standby current, VDDM 1.0 V | 100 nA | 13.8 nA | tt | extracted slice in the schematic array |
-| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.25 pJ | tt | extracted slice in the schematic array |
+| Bit-line droop, low mode, one read window | 10% of VDDM | 1.81% | ff_hot | extracted slice in a schematic array |
+| Standby current, VDDM 1.0 V | 100 nA | 13.8 nA | tt | extracted slice in a schematic array |
+| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.25 pJ | tt | extracted slice in a schematic array |
 | Model read access against transistors, fast mode | 15% | 8.1% | tt | model against the bench's own whole-array read |
 | Model read access against transistors, low mode | 15% | 12.7% | sf_cold | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
@@ -150,11 +151,11 @@ Verilator builds the benches for d_cosim into build/tb, and Magic draws the slic
 build/layout.
 
     make          # the main job: both whole-macro benches at tt, printing their bit errors
-    make test     # what CI runs: build, unit tests, signoff run on every configuration in signoff/, the extracted-slice check
+    make test     # what CI runs: build, unit tests, signoff run on every configuration in signoff/
 
 Other targets: `make netlists`, `make tb`, `make layout`, `make unit`, `make signoff`,
-`make extracted`, `make runcost` (CPU time and peak memory per bench of the last signoff
-run), `make ic` (the generated initial conditions and cell counts), `make layout-plot`
+`make runcost` (CPU time and peak memory per bench and planted fault of the last signoff
+runs), `make ic` (the generated initial conditions and cell counts), `make layout-plot`
 (doc/slice_layout.png), `make ctrl` (the controller's bench and reset test), `make flow`
 (the controller through ORFS), `make plots` and `make datasheet RUN=build/signoff
 RUN_NAME="..."` (doc/datasheet.md and its plots; they need matplotlib, `python3 -m pip
@@ -163,7 +164,9 @@ install matplotlib`), and outside CI `make crossings` and `make mode-change`
 
 The project needs `signoff`, the sign-off command installed on these machines, with
 ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, the ORFS flow
-under $FLOW_HOME and the sky130A kit under $PDK_ROOT. Only a run
+under $FLOW_HOME and the sky130A kit under $PDK_ROOT. PDK_ROOT must be set, and
+PYTHON_EXE (a Python with the klayout module) for `make layout-plot`; make stops with
+a message when either is missing. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending, which `make test` prints.
 
