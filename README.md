@@ -71,13 +71,15 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7d40c4a on 2026-12-23
-(`.ci/run` with an empty HOME, 4,024 s): `signoff run signoff/rawbit.toml` ended
-SIGNOFF PASS (32 of 32 specification items, faults 3 of 3) and `signoff run
-signoff/slice.toml` SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 12 of 12
-rows, faults 2 of 2). Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot
-70 C, with VDDL 1.62 to 1.98 V and VDDM at each mode's end of range; the cell margins
-take the lowest of 30 fixed-seed mismatch samples at every corner. doc/datasheet.md
+The figures below come from the clean-clone CI run of commit e3bda79 on 2026-12-24
+(`.ci/run` with an empty HOME, 4,240 s): `signoff run signoff/rawbit.toml` ended
+SIGNOFF PASS (37 of 37 items, faults 3 of 3) and `signoff run signoff/slice.toml`
+SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 14 of 14 rows, faults 2 of 2).
+Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
+1.98 V and VDDM at each mode's end of range; the rows of the latch's worst supply pair
+run fs at 0 C as well, since the kit's slowest NMOS is its fs process. The cell margins
+and the column rows take the lowest of 30 fixed-seed mismatch samples at every corner
+they name. doc/datasheet.md
 gives every figure's minimum, typical and maximum from the same run.
 
 The whole-array benches simulate every column's slice from its extracted netlist
@@ -85,37 +87,48 @@ The whole-array benches simulate every column's slice from its extracted netlist
 the row decoder from their schematics: "extracted slice in a schematic array" below.
 signoff labels such a figure "met on the schematic", as it documents for a bench that
 holds schematic cells, and the rows that must hold the drawn slice name it
-(`cell = "rk_slice"`).
+(`cell = "rk_slice"`). Every access figure is the slowest of the bench's reads, which
+take a word in the drawn rows (0 and 3) and one in the schematic rows (5 and 10), each
+with every bit toggling in both directions.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in a schematic array |
-| Read access, fast mode | 5 ns | 1.83 ns | ss_cold at 70 C | extracted slice in a schematic array |
+| Read access, fast mode | 5 ns | 2.01 ns | ss_cold at 70 C | extracted slice in a schematic array |
 | Read access, low mode | 100 ns | 18.9 ns | ss_cold | extracted slice in a schematic array |
 | Write margin at 0.95 V | at least 200 mV | 320 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
-| Bit-line droop, low mode, one read window | 10% of VDDM | 1.81% | ff_hot | extracted slice in a schematic array |
-| Standby current, VDDM 1.0 V | 100 nA | 13.8 nA | tt | extracted slice in a schematic array |
-| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.25 pJ | tt | extracted slice in a schematic array |
-| Model read access against transistors, fast mode | 15% | 8.1% | tt | model against the bench's own whole-array read |
-| Model read access against transistors, low mode | 15% | 12.7% | sf_cold | model against the bench's own whole-array read |
+| Bit-line droop, low mode, one read window | 10% of VDDM | 1.80% | ff_hot | extracted slice in two schematic columns |
+| Standby current, VDDM 1.0 V | 100 nA | 13.9 nA | tt | extracted slice in a schematic array |
+| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.10 pJ | tt | extracted slice in a schematic array |
+| Model read access against transistors, fast mode | 15% | 14.0% | tt | model against the bench's own whole-array read |
+| Model read access against transistors, low mode | 15% | 11.2% | sf_cold | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | tt | RTL simulation, Icarus |
 | Routed controller: DRC, antenna, open nets | 0 | 0 | | ORFS sky130hd |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 0.107 / 0.184 ns | ss_100C_1v60 | ORFS sky130hd, routed |
 | Setup / hold slack, fast corner, 5% derate | 0 ns | 2.842 / 0.130 ns | ff_n40C_1v95 | ORFS sky130hd, routed |
-| Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 18.8 ns | ss_cold | project row, as above |
-| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.44 ns | fs_hot | project row, as above |
-| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 52.5 ns | ss_cold, sample 16 | project row, extracted slice and buffers, schematic column |
-| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.53 ns | fs_hot, sample 15 | project row, extracted slice and buffers, schematic column |
+| Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 18.8 ns | ss_cold | project row, extracted slice in a schematic array |
+| The same at fs, 0 C | 100 ns | 17.0 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
+| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.41 ns | fs_hot | project row, extracted slice in a schematic array |
+| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 52.7 ns | ss_cold, sample 16 | project row, extracted slice and kit buffers in a schematic column |
+| The same at fs, 0 C | 100 ns | 75.3 ns | fs_hot at 0 C, sample 25 | project row, extracted slice and kit buffers in a schematic column |
+| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.42 ns | fs_hot, sample 9 | project row, extracted slice and kit buffers in a schematic column |
+| Read data of those reads, whole array and one column, every sample | 0 | 0 | every corner they name | project rows, as above |
 | Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.94 / 17.2 ns | ss_cold | project rows, model (slice configuration) |
+| Hold SNM while the column writes (DT or DF at VDDM), 30 samples | at least 150 mV | 212 mV | fs_hot, sample 7 | project row, schematic |
+| Level-up latch: set NMOS against latch PMOS current, VDDM 0.95 V, VDDL 1.98 V, 30 samples | at least 2x | 2.99x / 2.66x | fs_hot / fs at 0 C, sample 30 | project rows, schematic |
 | Unresolved cells as the energy and standby windows open | 0 | 0 | tt | project rows |
-| Read-data latch idle 10 us, drift of DO | 10% of VDDL | 0.011% | ff_hot | schematic (project row) |
+| Read-data latch idle 10 us, drift of DO | 10% of VDDL | 0.012% | fs_hot | schematic (project row) |
 
 Every read of every bench returned its data: the access, column, droop, energy and
-model benches count read errors, and all are 0.
+model benches count read errors, and all are 0. The model's fast-mode error at tt rose
+from 8.1% to 14.0% when the benches began reading the drawn rows and the row decoder
+got its wire loads (its transistor reference from 1.297 to 1.394 ns, the model at
+1.20 ns); the model's rewrite in the terms of its circuit is the next work after the
+read path (design notes).
 
 The model (rawbit/model.py) is fitted at each corner from block simulations that the
 model bench makes there: the read current through a real VG driver, the sense trip and
@@ -126,7 +139,7 @@ the low mode's read tail at about 3.6e-4 a bit at ss_cold with VDDM 0.95 V (an a
 yield near 0.91; lowest VDDM for 99.9% yield 0.965 V), set by the minimum read stack's
 current spread near its threshold; every other corner and mode holds 99.9% at the bottom
 of its range. No transistor run has failed there (the column rows' 30 samples read in at
-most 52.5 ns against the 125 ns window); the finding is M1 in doc/design_review.rst,
+most 75.3 ns, at fs and 0 C, against the 125 ns window); the finding is M1 in doc/design_review.rst,
 with the circuit fix it calls for.
 
 The routed controller takes 4,029 um2 of cells and 2.91 mW at 200 MHz (the flow's power
@@ -135,14 +148,15 @@ is 601.35 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array 
 row decoder would take about 28,600 um2 (an estimate, layout/README.md).
 
 Planted faults, each a patch that signoff applies to a copy: read_stack_gate (droop 103%
-at ff_hot), vg_driver_minimum (read access 7.17 ns at ss_cold, 0 C, and, as
+at ff_hot), vg_driver_minimum (read access 7.01 ns at ss_cold, 0 C, and, as
 vg_driver_minimum_model, the model's fitted access 6.88 ns at ss_cold), wle_with_wen
 (10,417 failures of the controller bench) and, in the slice, slice_dt_df_swap (LVS). All
 five were caught in the run above.
 
 The crossings of the specification's ranges and the mode change are run outside CI
-(`make crossings`, `make mode-change`) and recorded in doc/crossings.md: 180 runs, none
-missed its row, and the mode change read back every word.
+(`make crossings`, `make mode-change`) and recorded in doc/crossings.md, from commit
+a993bf0 on 2026-12-24: 180 runs, none missed its row, and the mode change read back
+every word.
 
 ## Commands
 
@@ -174,50 +188,72 @@ failed is on the list of open items in signoff/pending, which `make test` prints
 
 One whole-macro run holds about 6,000 devices and takes 4.6 GB of memory, so
 signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would not
-fit in 23 GB). signoff/slice.toml, whose column runs take 1.3 GB each and whose model
+fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
 fits 2.6 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone with an empty HOME took 4,024 s (67 minutes) of wall time on
-this 8-core machine (2026-12-23, commit 7d40c4a): more than the 60 minutes allowed.
-rawbit.toml's signoff run took 65.5 minutes and slice.toml's 35 minutes beside it. Two
-things made it longer than the 47 to 53 minutes of the runs before it. The model bench,
-the flow and the controller bench add 29 CPU-minutes; the model bench's own whole-array
-reads are about half of its 26.6. The whole-macro runs themselves took 28% more CPU than
-in the earlier runs of the same circuits (203.7 against 159.0 CPU-minutes; 19 to 21
-minutes a run against 15). Beside them ran the slice configuration, as in the earlier
-runs, and two small runs of ours (an SNM bench of 0.04 GB at 13 minutes and a 2.6 GB
-model fit at 36 minutes); we did not measure what else loaded the machine. The overrun stands in signoff/pending as `ci-time`. CI prints the
-table below at its end (`make runcost`), from the ngspice logs of the main
-configuration's runs, and a command bench's cost.txt (rawbit/cost.py: its children's
-CPU and the largest one's peak memory):
+`.ci/run` on a clean clone of commit e3bda79 with an empty HOME (2026-12-24, this
+8-core machine) ended exit 0 in 4,240 s (70.7 minutes) of wall time, with 402.1
+CPU-minutes of user and system time (393.1 and 9.1; the line `CI CPU time` at the end
+of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
+finishes inside CI's 120 minutes), so both are missed; the row stays open in
+signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
+CPU time of every bench of both configurations and of each planted fault, from the
+ngspice logs and a command bench's cost.txt (rawbit/cost.py: its children's CPU and the
+largest one's peak memory).
 
-| bench | runs | CPU, min | longest run, min | peak memory, GB |
-|---|---|---|---|---|
-| macro_low | 6 | 114.5 | 21.2 | 4.60 |
-| macro_fast | 5 | 89.2 | 19.0 | 4.60 |
-| model | 5 | 26.6 | 5.1 | 4.21 |
-| access_fast | 12 | 9.9 | 1.3 | 4.12 |
-| access_low | 7 | 9.1 | 1.8 | 4.12 |
-| flow | 1 | 2.1 | 1.6 | 0.62 |
-| energy | 1 | 0.8 | 1.1 | 4.12 |
-| wm | 150 | 0.4 | 0.0 | 0.05 |
-| snm | 150 | 0.3 | 0.0 | 0.04 |
-| standby | 1 | 0.3 | 0.6 | 4.12 |
-| droop | 1 | 0.1 | 0.1 | 0.90 |
-| ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
-| all | 342 | 253.4 | | |
+| configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
+|---|---|---|---|---|---|---|
+| rawbit | main | macro_low | 6 | 106.5 | 19.5 | 4.60 |
+| rawbit | main | macro_fast | 5 | 89.7 | 18.9 | 4.60 |
+| rawbit | main | model | 5 | 30.5 | 5.9 | 4.21 |
+| rawbit | main | access_low | 8 | 18.7 | 2.9 | 4.12 |
+| rawbit | main | access_fast | 12 | 16.3 | 1.6 | 4.12 |
+| rawbit | main | flow | 1 | 1.6 | 1.3 | 0.62 |
+| rawbit | main | energy | 1 | 0.7 | 1.0 | 4.12 |
+| rawbit | main | wm | 150 | 0.2 | 0.0 | 0.05 |
+| rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
+| rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
+| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.12 |
+| rawbit | main | droop | 1 | 0.1 | 0.1 | 0.90 |
+| rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.05 |
+| rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
+| rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
+| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.2 | 1.4 | 4.12 |
+| rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.90 |
+| rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
+| rawbit | all | | 676 | 266.2 | | |
+| slice | main | column_low | 91 | 67.8 | 1.0 | 1.71 |
+| slice | main | column_fast | 61 | 32.9 | 0.7 | 1.71 |
+| slice | main | model_fit | 5 | 4.4 | 1.3 | 2.62 |
+| slice | main | slice_rw | 5 | 1.6 | 0.4 | 0.53 |
+| slice | fault vg_driver_minimum_model | model_fit | 5 | 4.1 | 0.9 | 2.61 |
+| slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
+| slice | all | | 167 | 110.8 | | |
+| all | | | 843 | 377.0 | | |
 
-A second clean-clone CI, of commit 3d7843d (the tree as it stands, with the shared
-wrdata reader and these documents), ended exit 0 with both configurations SIGNOFF PASS
-and the same verdicts, in 4,143 s (69 minutes): its whole-macro runs took 216.2
-CPU-minutes (22 to 24 minutes a run) and the model bench 21.7, with nothing else of
-ours running.
+The benches take 377.0 of the 402.1 CPU-minutes; the rest is the build, the unit
+tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 196.2
+CPU-minutes, half of the total, and set the wall time: eleven runs of 17 to 20 minutes,
+four at a time. The column benches are 100.7: 30 samples at each corner of their rows,
+fs at 0 C among them since the review's repairs (30 of column_low's 91 runs, about 22
+CPU-minutes). Against the clean-clone CI of the tree before those repairs (348.5
+CPU-minutes), the new rows and the reads of the drawn rows added 53.6.
 
-The whole-macro runs are four fifths of the CPU. Without the model bench's whole-array
-reads (a cheaper reference would compare the model against one column with its row
-decoder, 0.35 GB a run), the run would have lost about 13 CPU-minutes, some 3 minutes of
-wall time: what brings CI back inside its budget is a cheaper whole-macro run.
+Where a whole-macro run spends its time, and the settings tried to make it cheaper, are
+in doc/design-notes.md (Simulation: where a whole-macro run spends its time). Six
+settings of the integrator and of the truncation-error control were run, seven runs in
+all. Those that cut the analysis (by up to 2.2 times) moved the read-data edges by 2.9
+to 12% of the access time against the 2% that the comparison allows; the one that kept
+them within 2% (gear integration at trtol 1, 1.27%) took longer than the run as it
+stands (1,377 s against 1,095 s). The column bench, tried as the model bench's cheaper
+reference, read 2.3 to 3.9% away from the whole array. The decks and signoff's [spice]
+options are therefore unchanged. What would bring CI inside its budget is a whole-macro
+run with fewer or cheaper time points that leaves the read-data edges where they are;
+that is open.
+
+`make` alone (both whole-macro benches at tt in both modes and the low mode at VDDM
+0.8 V, with the build) took 23 minutes 39 seconds of wall time and 64.6 CPU-minutes on
+a fresh clone of commit a993bf0 with an empty HOME (2026-12-24).
 
 ## Documents
 

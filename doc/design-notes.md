@@ -330,3 +330,17 @@ the whole array's in the fast mode (1.269 against 1.241 ns) and 2.7% in the low 
 (5.723 against 5.570 ns); the read of row 3 alone, the same row in both, differs by 2.0%
 and 3.9%. At ss_cold, at the decks' TMAX, the column bench gave 2.29 ns against 1.97 ns
 fast and 19.76 ns against 18.89 ns low. The model bench keeps its whole-array reads.
+
+## Model: agreement after the reads of the drawn rows
+When the access benches began reading words 0 and 3, in the drawn rows, besides 5 and
+10, and the row decoder got its wire loads, the model's fast-mode error at tt rose from
+8.1% to 14.0% against the 15% that its locked row allows. The transistor reference, the
+slowest of the model bench's whole-array reads, moved from 1.297 to 1.394 ns, while the
+model, whose row and sense terms are fitted to block runs that the reads do not change,
+moved from 1.192 to 1.200 ns; at ss_cold the reference moved from 1.803 to 1.981 ns and
+the model stayed at 1.94 ns, so the error there fell from 7.6% to 2.3%. The row is met,
+but with 1 point to spare; we have not traced which of the two changes, the drawn rows or
+the decoder's wire loads, moved the reference more. The model is rewritten in the terms
+of its circuit after the read path's redesign, and the agreement is its row there. Runs:
+the clean-clone CI runs of commit 7d40c4a (2026-12-23) and e3bda79 (2026-12-24),
+model bench, extracted slice in a schematic array.
