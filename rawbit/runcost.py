@@ -101,10 +101,6 @@ def config_costs(folder):
     return parts
 
 
-def table(costs):
-    return tables([("", [("main", costs)])])
-
-
 def tables(configs):
     """One table over [(configuration, [(part, costs)])], with a total for each
     configuration and one for all."""

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from rawbit.runcost import CostError, bench_costs, config_costs, run_cost, table, tables
+from rawbit.runcost import CostError, bench_costs, config_costs, run_cost, tables
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "runcost_log")
 
@@ -34,9 +34,10 @@ def test_runs_add_up_and_the_worst_is_kept_in_both_orders(tmp_path):
 
 def test_table_in_minutes_and_gigabytes(tmp_path):
     make_run(tmp_path, "macro_fast", "tt", 960.0, 1200.0, 4600.0)
-    text = table(bench_costs(str(tmp_path)))
-    assert "|  | main | macro_fast | 1 | 16.0 | 20.0 | 4.60 |" in text
-    assert "|  | all | | 1 | 16.0 | | |" in text
+    text = tables([("rawbit", [("main", bench_costs(str(tmp_path)))])])
+    assert "| rawbit | main | macro_fast | 1 | 16.0 | 20.0 | 4.60 |" in text
+    assert "| rawbit | all | | 1 | 16.0 | | |" in text
+    assert "| all | | |" not in text
 
 
 # MISSING OR GARBLED INPUT
