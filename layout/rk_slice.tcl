@@ -3,13 +3,14 @@
 
 # DEVICE SIZES (W, L in um)
 set l_min 0.15         ;# every device but the latch pmos
-set w_cell 0.42        ;# cell M1 to M6, M11 to M16: minimum, no contention in the 16T cell
+set w_cell 0.42        ;# cell M1 to M6, M11, M12: minimum, no contention in the 16T cell
+set w_cell_read 0.84   ;# cell M13 to M16: 2 x minimum for the low-mode read tail at ss_cold 0.95 V
 set w_cell_write 0.84  ;# cell M7 to M10: 2 x minimum for write margin at fs_hot 0.95 V
 set w_pre_inv_p 0.84   ;# rk_pre M1: a minimum pfet is too weak at sf_cold 0.95 V
 set w_pre_inv_n 0.42   ;# rk_pre M2: minimum, the only gate fed from VDDL
 set w_pre_drv_p 1.26   ;# rk_pre M3: 4 um of precharge gate off in 0.17 ns at ss_cold
 set w_pre_drv_n 0.84   ;# rk_pre M4: starts the precharge
-set w_pre 2.0          ;# rk_pre M5, M6: 30 fF to 90% in 0.5 ns at ss_cold 1.62 V
+set w_pre 3.0          ;# rk_pre M5, M6: two fingers sharing the bit-line drain, back to VDDM in the low-mode phase at sf_cold
 set w_wdrv_nand 0.42   ;# rk_wdrv M1 to M6, M9 to M12: minimum, each drives one inverter
 set w_wdrv_out_p 1.26  ;# rk_wdrv M7, M13: 40 fF up in 0.4 ns at ss_cold 1.62 V
 set w_wdrv_out_n 0.84  ;# rk_wdrv M8, M14: 40 fF back to 0 in 0.46 ns at ss_cold
@@ -358,16 +359,16 @@ set cell_elements {
         {M12 7.5 $w_cell $l_min {SF VDDM DT}}}
     {chan {{WLW} {T} {F} {DF DT} {WLR}}}
     {row n down
-        {M14 0.5 $w_cell $l_min {QF READ_F WLR}}
-        {M13 1.5 $w_cell $l_min {READ_F VG T}}
+        {M14 0.5 $w_cell_read $l_min {QF READ_F WLR}}
+        {M13 1.5 $w_cell_read $l_min {READ_F VG T}}
         {M10 2.5 $w_cell_write $l_min {VSS WRITE_T DF}}
         {M8 3.5 $w_cell_write $l_min {WRITE_T T WLW}}
         {M2 4.5 $w_cell $l_min {VSS T F}}
         {M4 5.5 $w_cell $l_min {F VSS T}}
         {M7 6.5 $w_cell_write $l_min {F WRITE_F WLW}}
         {M9 7.5 $w_cell_write $l_min {WRITE_F VSS DT}}
-        {M15 8.5 $w_cell $l_min {VG READ_T F}}
-        {M16 9.5 $w_cell $l_min {READ_T QT WLR}}}
+        {M15 8.5 $w_cell_read $l_min {VG READ_T F}}
+        {M16 9.5 $w_cell_read $l_min {READ_T QT WLR}}}
     {chan {{QF READ_F WRITE_T T F WRITE_F READ_T QT} {VG}}}
     {rail VSS}
 }
@@ -396,10 +397,10 @@ set pre_elements {
         {M4 5.0 $w_pre_drv_n $l_min {GATE VSS PRECHARGE}}}
     {chan {{PCB} {PRECHARGE} {GATE}}}
     {row p down
-        {M6 1.5 $w_pre $l_min {QF VDDM GATE}}
+        {M6 1.5 [expr {$w_pre / 2}] $l_min {VDDM QF GATE} 2}
         {M1 3.5 $w_pre_inv_p $l_min {PRECHARGE VDDM PCB}}
         {M3 5.0 $w_pre_drv_p $l_min {GATE VDDM PRECHARGE}}
-        {M5 8.5 $w_pre $l_min {VDDM QT GATE}}}
+        {M5 8.5 [expr {$w_pre / 2}] $l_min {VDDM QT GATE} 2}}
     {chan {{QF PRECHARGE GATE QT}}}
     {rail VDDM}
 }

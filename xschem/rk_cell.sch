@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} -560 160 0 0 {name=l19 sig_type=std_logic lab=WRITE_T}
 C {devices/lab_pin.sym} 560 160 0 1 {name=l20 sig_type=std_logic lab=WRITE_F}
 C {sky130_fd_pr/nfet_01v8.sym} -980 -120 0 0 {name=M14
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,11 +299,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -960 -120 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {minimum: 30 fF to 40% in 0.7 ns
-at ss_cold 1.62 V} -1010 -200 0 1 0.2 0.2 {}
+T {2 x minimum, with M13: column_fast, ss_cold,
+1.62 V, extracted: 2.29 to 1.81 ns} -1010 -200 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -940 0 0 1 {name=M13
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,12 +316,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -960 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {minimum: 30 fF to 40% in 7.4 ns
-at ss_cold 0.95 V} -970 30 0 1 0.2 0.2 {}
+T {2 x minimum: low-mode read tail; column_low 0.95 V,
+extracted: ss_cold 19.0 to 13.8 ns, slowest of 30
+samples 52.7 to 15.5 ns; fs 0 C 17.3 to 8.1 ns} -970 30 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -960 -60 0 0 {name=l23 sig_type=std_logic lab=READ_F}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -120 0 1 {name=M16
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,11 +336,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -120 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 -120 0 1 {name=l26 sig_type=std_logic lab=WLR}
-T {minimum: 30 fF to 40% in 0.7 ns
-at ss_cold 1.62 V} 1010 -200 0 0 0.2 0.2 {}
+T {2 x minimum, with M15: column_fast, ss_cold,
+1.62 V, extracted: 2.29 to 1.81 ns} 1010 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=M15
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,6 +353,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {minimum: 30 fF to 40% in 7.4 ns
-at ss_cold 0.95 V} 970 30 0 0 0.2 0.2 {}
+T {2 x minimum: low-mode read tail; column_low 0.95 V,
+extracted: ss_cold 19.0 to 13.8 ns, slowest of 30
+samples 52.7 to 15.5 ns; fs 0 C 17.3 to 8.1 ns} 970 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 -60 0 1 {name=l27 sig_type=std_logic lab=READ_T}

@@ -84,9 +84,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l4 sig_type=std_logic lab=VDDM}
-T {4 um of precharge gate off
-in 0.17 ns at ss_cold 1.62 V,
-1.3 ns at sf_cold 0.95 V} 450 -50 0 0 0.2 0.2 {}
+T {6 um of precharge gate: PCB to
+GATE at 90% in 0.36 ns, ss_cold
+1.62 V; 2.5 ns, sf_cold 0.95 V} 450 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=M4
 L=0.15
 W=0.84
@@ -106,8 +106,8 @@ T {starts the precharge} 450 110 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 700 0 0 0 {name=l6 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -80 0 0 {name=M5
 L=0.15
-W=2
-nf=1
+W=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,12 +119,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 -80 0 1 {name=l7 sig_type=std_logic lab=VDDM}
-T {30 fF to 90% in 0.5 ns at ss_cold
-1.62 V, 7.8 ns at sf_cold 0.95 V} 830 -50 0 0 0.2 0.2 {}
+T {2 x 1.5 um, shared drain on the
+rail: 99% of VDDM in 7.4 of the
+10 ns phase at sf_cold 0.95 V
+(2.0 um: 10.3 ns), column_low} 830 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -80 0 0 {name=M6
 L=0.15
-W=2
-nf=1
+W=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,5 +138,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1140 -80 0 1 {name=l8 sig_type=std_logic lab=VDDM}
-T {30 fF to 90% in 0.5 ns at ss_cold
-1.62 V, 7.8 ns at sf_cold 0.95 V} 1170 -50 0 0 0.2 0.2 {}
+T {2 x 1.5 um, shared drain on the
+rail: 99% of VDDM in 7.4 of the
+10 ns phase at sf_cold 0.95 V
+(2.0 um: 10.3 ns), column_low} 1170 -50 0 0 0.2 0.2 {}

@@ -18,12 +18,12 @@ xwdrv WD WEN DT DF VDDM VSS rk_wdrv
 xsense QT QF SQ0 SQ1 VDDM VSS rk_sense
 
 * COLUMN WIRES AND ABSENT CELLS
-* Wires at the drawn slice's figure, 6.7 fF on QT for four cells, so 27 fF for 16, and
-* the same on DT and DF. An absent cell adds about 0.3 fF to a read rail (read-stack
-* drain junction and overlap) and 1.5 fF to DT or DF (gates of M9 and M12, or M10 and
-* M11).
-cqt QT VSS 31f
-cqf QF VSS 31f
+* Wires at the drawn slice's figure, 6.8 fF on QT for four cells, so 27 fF for 16, and
+* the same on DT and DF. An absent cell adds about 0.6 fF to a read rail (drain junction
+* and overlap of the 0.84 um read stack: 0.62 fF, a slow ramp of one cell's rail at tt,
+* 1.8 V) and 1.5 fF to DT or DF (gates of M9 and M12, or M10 and M11).
+cqt QT VSS 34f
+cqf QF VSS 34f
 cdt DT VSS 45f
 cdf DF VSS 45f
 
