@@ -163,3 +163,33 @@ mode-change: netlists tb layout
 		> build/mode_change.log 2>&1; echo $$? > build/mode_change.status
 	mkdir -p build/mode_change && mv build/mode_change.tree build/mode_change/tree.txt
 	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md
+
+# TAILS (outside CI, recorded in doc/tails.md)
+# The long sweeps of the read, write and hold failure tails, one signoff run per bench and
+# corner, two at a time (1.3 GB each); a run that fails is recorded with its exit status,
+# not fatal, and benches/tails.py fails on a run that left no figure.
+.PHONY: tails tail-runs
+TAIL_JOBS ?= 2
+TAIL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+TAIL_RUNS := $(foreach c,tt ss_cold sf_cold fs_hot+temp_0,read_tail_low_full+$(c)) \
+	$(foreach c,ss_cold fs_hot+temp_0,read_tail_fast_full+$(c)) \
+	$(foreach b,write_tail_full hold_tail_full,$(foreach c,$(TAIL_CORNERS),$(b)+$(c)+vddm_lo_0.95))
+
+tails: netlists layout
+	rm -rf build/tails
+	@mkdir -p build/tails
+	$(TREE_RECORD) > build/tails/tree.txt
+	$(MAKE) -j $(TAIL_JOBS) tail-runs
+	$(PYTHON) benches/tails.py build/tails doc/tails.md $(TAIL_RUNS)
+
+tail-runs: $(addprefix build/tails/,$(addsuffix .status,$(TAIL_RUNS)))
+
+# The name holds BENCH+CORNER+NAME_VALUE...
+build/tails/%.status:
+	@mkdir -p build/tails
+	@set -- $$(echo '$*' | tr '+' ' '); bench=$$1; corner=$$2; shift 2; at=""; \
+	for setting in "$$@"; do at="$$at --at $${setting%_*}=$${setting##*_}"; done; \
+	config=signoff/slice.toml; case $$bench in read_*) config=signoff/rawbit.toml;; esac; \
+	echo "signoff sim $$config $$bench --corner $$corner$$at"; \
+	signoff sim $$config $$bench --corner $$corner $$at -j 1 \
+		--out build/tails/$* > build/tails/$*.log 2>&1; echo $$? > $@
