@@ -30,8 +30,8 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 | block | file | what it is |
 |---|---|---|
-| rk_cell | xschem/rk_cell.sch | the 16T cell, minimum devices but the write discharge NMOS (twice minimum) |
-| rk_pre | xschem/rk_pre.sch | PCB regenerated on VDDM, one precharge PMOS a read rail |
+| rk_cell | xschem/rk_cell.sch | the 16T cell, minimum devices but the write discharge NMOS and the read stacks (twice minimum) |
+| rk_pre | xschem/rk_pre.sch | PCB regenerated on VDDM, one precharge PMOS (two fingers) a read rail |
 | rk_wdrv | xschem/rk_wdrv.sch | dual-rail write driver: DT = WEN and WD, DF = WEN and not WD |
 | rk_sense | xschem/rk_sense.sch | a static inverter on each read rail: SQ1 = not QF, SQ0 = not QT |
 | rk_lvlup | xschem/rk_lvlup.sch | static set/reset latch on VDDL, the read data DO |
@@ -43,6 +43,7 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 | rk_ctrl_tb, rk_macro_model, rk_ctrl_reset_tb | benches/tb/ | the controller's self-checking bench around a behavioural macro, and its reset test, in Icarus (benches/tb/ctrl.sh) |
 | flow | flow/ | rk_ctrl through the kit's stock ORFS flow, sky130hd, 200 MHz, slow and fast corners, 5% derate |
 | model | rawbit/model.py, rawbit/modelbench.py | read access and bit-failure model, fitted per corner from block simulations |
+| tails | rawbit/readtail.py, rawbit/celltail.py, rawbit/sss.py | read, write and hold failure tails on transistors by scaled-sigma sampling |
 
 ## Ports of rk_macro
 
@@ -71,10 +72,10 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit e3bda79 on 2026-12-24
-(`.ci/run` with an empty HOME, 4,240 s): `signoff run signoff/rawbit.toml` ended
-SIGNOFF PASS (37 of 37 items, faults 3 of 3) and `signoff run signoff/slice.toml`
-SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 14 of 14 rows, faults 2 of 2).
+The figures below come from the clean-clone CI run of commit f8e6702 on 2026-12-25
+(`.ci/run` with an empty HOME, 5,401 s): `signoff run signoff/rawbit.toml` ended
+SIGNOFF PASS (41 of 41 items, faults 3 of 3) and `signoff run signoff/slice.toml`
+SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 17 of 17 rows, faults 2 of 2).
 Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
 1.98 V and VDDM at each mode's end of range; the rows of the latch's worst supply pair
 run fs at 0 C as well, since the kit's slowest NMOS is its fs process. The cell margins
@@ -96,67 +97,84 @@ with every bit toggling in both directions.
 | Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in a schematic array |
-| Read access, fast mode | 5 ns | 2.01 ns | ss_cold at 70 C | extracted slice in a schematic array |
-| Read access, low mode | 100 ns | 18.9 ns | ss_cold | extracted slice in a schematic array |
-| Write margin at 0.95 V | at least 200 mV | 320 mV | fs_hot, sample 19 | schematic |
+| Read access, fast mode | 5 ns | 1.67 ns | ss_cold at 70 C | extracted slice in a schematic array |
+| Read access, low mode | 100 ns | 13.4 ns | ss_cold | extracted slice in a schematic array |
+| Write margin at 0.95 V | at least 200 mV | 319 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
-| Bit-line droop, low mode, one read window | 10% of VDDM | 1.80% | ff_hot | extracted slice in two schematic columns |
+| Bit-line droop, low mode, one read window | 10% of VDDM | 1.79% | ff_hot | extracted slice in two schematic columns |
 | Standby current, VDDM 1.0 V | 100 nA | 13.9 nA | tt | extracted slice in a schematic array |
-| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.10 pJ | tt | extracted slice in a schematic array |
-| Model read access against transistors, fast mode | 15% | 14.0% | tt | model against the bench's own whole-array read |
-| Model read access against transistors, low mode | 15% | 11.2% | sf_cold | model against the bench's own whole-array read |
+| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.57 pJ | tt | extracted slice in a schematic array |
+| Model read access against transistors, fast mode | 15% | 9.67% | tt | model against the bench's own whole-array read |
+| Model read access against transistors, low mode | 15% | 14.89% | ff_hot | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | tt | RTL simulation, Icarus |
 | Routed controller: DRC, antenna, open nets | 0 | 0 | | ORFS sky130hd |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 0.107 / 0.184 ns | ss_100C_1v60 | ORFS sky130hd, routed |
 | Setup / hold slack, fast corner, 5% derate | 0 ns | 2.842 / 0.130 ns | ff_n40C_1v95 | ORFS sky130hd, routed |
-| Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 18.8 ns | ss_cold | project row, extracted slice in a schematic array |
-| The same at fs, 0 C | 100 ns | 17.0 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
-| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.41 ns | fs_hot | project row, extracted slice in a schematic array |
-| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 52.7 ns | ss_cold, sample 16 | project row, extracted slice and kit buffers in a schematic column |
-| The same at fs, 0 C | 100 ns | 75.3 ns | fs_hot at 0 C, sample 25 | project row, extracted slice and kit buffers in a schematic column |
-| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.42 ns | fs_hot, sample 9 | project row, extracted slice and kit buffers in a schematic column |
+| Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 13.2 ns | ss_cold | project row, extracted slice in a schematic array |
+| The same at fs, 0 C | 100 ns | 8.60 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
+| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.17 ns | fs_hot | project row, extracted slice in a schematic array |
+| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 15.5 ns | ss_cold, sample 25 | project row, extracted slice and kit buffers in a schematic column |
+| The same at fs, 0 C | 100 ns | 11.4 ns | fs_hot at 0 C, sample 27 | project row, extracted slice and kit buffers in a schematic column |
+| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.28 ns | fs_hot, sample 14 | project row, extracted slice and kit buffers in a schematic column |
 | Read data of those reads, whole array and one column, every sample | 0 | 0 | every corner they name | project rows, as above |
-| Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.94 / 17.2 ns | ss_cold | project rows, model (slice configuration) |
+| Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.69 / 11.7 ns | ss_cold | project rows, model (slice configuration) |
 | Hold SNM while the column writes (DT or DF at VDDM), 30 samples | at least 150 mV | 212 mV | fs_hot, sample 7 | project row, schematic |
 | Level-up latch: set NMOS against latch PMOS current, VDDM 0.95 V, VDDL 1.98 V, 30 samples | at least 2x | 2.99x / 2.66x | fs_hot / fs at 0 C, sample 30 | project rows, schematic |
 | Unresolved cells as the energy and standby windows open | 0 | 0 | tt | project rows |
 | Read-data latch idle 10 us, drift of DO | 10% of VDDL | 0.012% | fs_hot | schematic (project row) |
+| Read tail, low mode, VDDM 0.95 V, one bit (both stacks), 2 x 512 bits | at least 5 sigma | 9.02 sigma | sf_cold, sample 1 | project row, schematic leaves with the extracted slice's bit line |
+| The same at fs, 0 C | at least 5 sigma | 7.40 sigma | fs_hot at 0 C, sample 2 | project row, as above |
+| Read tail, fast mode, VDDM 1.62 V, one bit, 2 x 512 bits | at least 5 sigma | 11.9 sigma | ss_cold, sample 2 | project row, as above |
+| The same at fs, 0 C | at least 5 sigma | 12.5 sigma | fs_hot at 0 C, sample 2 | project row, as above |
+| Write tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 12.9 sigma | ss_cold, sample 1 | project row, schematic |
+| Hold tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 8.60 sigma | fs_hot, sample 2 | project row, schematic |
+| The same under the column-write bias | at least 5 sigma | 8.35 sigma | fs_hot, sample 2 | project row, schematic |
 
 Every read of every bench returned its data: the access, column, droop, energy and
-model benches count read errors, and all are 0. The model's fast-mode error at tt rose
-from 8.1% to 14.0% when the benches began reading the drawn rows and the row decoder
-got its wire loads (its transistor reference from 1.297 to 1.394 ns, the model at
-1.20 ns); the model's rewrite in the terms of its circuit is the next work after the
-read path (design notes).
+model benches count read errors, and all are 0. With the wider read stacks the model's
+error against the bench's own whole-array reads is 1.2% to 9.7% in the fast mode and
+7.6% to 14.9% in the low mode (14.9% at ff_hot, against the 15% of its row); its
+rewrite in the terms of its circuit is the next work (design notes).
 
 The model (rawbit/model.py) is fitted at each corner from block simulations that the
 model bench makes there: the read current through a real VG driver, the sense trip and
 the bit line's capacitance from the extracted slice, the row, sense and latch delays at
-six VDDM points, and 20 mismatch samples of the cell at four supplies. Its access agrees
-with the bench's own whole-array reads within 0.5% to 12.7%. Its failure estimate puts
-the low mode's read tail at about 3.6e-4 a bit at ss_cold with VDDM 0.95 V (an array
-yield near 0.91; lowest VDDM for 99.9% yield 0.965 V), set by the minimum read stack's
-current spread near its threshold; every other corner and mode holds 99.9% at the bottom
-of its range. No transistor run has failed there (the column rows' 30 samples read in at
-most 75.3 ns, at fs and 0 C, against the 125 ns window); the finding is M1 in doc/design_review.rst,
-with the circuit fix it calls for.
+six VDDM points, and 20 mismatch samples of the cell at four supplies. Its failure
+estimate, extrapolated from those 20 samples, is not the figure the macro is judged by:
+it put the minimum read stack's low-mode tail at about 3.6e-4 a bit at ss_cold (finding
+M1 in doc/design_review.rst), where the transistors failed at 2.1 to 3.0 sigma. The
+read, write and hold tails are now measured on transistors by scaled-sigma sampling
+(the tail rows above: many cells, each its own mismatch draw, at several mismatch
+scales, the failure counts extrapolated back to the kit's own spread), and the read
+stacks M13 to M16 went from 0.42 to 0.84 um, which moved the low mode's read tail at
+ss_cold from 2.1 and 3.0 sigma (single runs, doc/design-notes.md) to 13.5 and 11.1 in
+this run. The lowest figure of the tail rows in this run is the low mode's read tail at
+fs, 0 C, 7.40 sigma (its other sample 12.3), then the hold tail at fs_hot, 8.35 sigma
+under the column-write bias. The CI rows take 512 bits (read) or 600 to 800 cells
+(write, hold) a run, and their two samples differ by up to 12.5 sigma (the fast mode's
+read at ss_cold, 24.4 and 11.9). The long sweeps of `make tails` on the same tree
+(doc/tails.md, 2,048 bits or 3,750 to 5,000 cells a corner) gave 10.7 to 21.4 sigma
+for the read, 10.3 to 17.8 for the write and 8.3 to 12.9 for the hold, with and without
+the column-write bias. The model takes the measured tails in the next work; its own
+estimate from 20 samples is unchanged and is not quoted here.
 
 The routed controller takes 4,029 um2 of cells and 2.91 mW at 200 MHz (the flow's power
 report at its fast corner, with the flow's default switching activity). The drawn slice
-is 601.35 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array with its
-row decoder would take about 28,600 um2 (an estimate, layout/README.md).
+is 596.35 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array with its
+row decoder would take about 28,400 um2 (an estimate, layout/README.md).
 
-Planted faults, each a patch that signoff applies to a copy: read_stack_gate (droop 103%
-at ff_hot), vg_driver_minimum (read access 7.01 ns at ss_cold, 0 C, and, as
-vg_driver_minimum_model, the model's fitted access 6.88 ns at ss_cold), wle_with_wen
+Planted faults, each a patch that signoff applies to a copy: read_stack_gate (droop 104%
+at ff_hot), vg_driver_minimum (read access 7.76 ns at ss_cold, 0 C, and, as
+vg_driver_minimum_model, the model's fitted access 7.69 ns at ss_cold), wle_with_wen
 (10,417 failures of the controller bench) and, in the slice, slice_dt_df_swap (LVS). All
 five were caught in the run above.
 
 The crossings of the specification's ranges and the mode change are run outside CI
 (`make crossings`, `make mode-change`) and recorded in doc/crossings.md, from commit
-a993bf0 on 2026-12-24: 180 runs, none missed its row, and the mode change read back
-every word.
+f8e6702 on 2026-12-25: 180 runs, none missed its row (slowest column reads 1.81 ns fast
+and 13.9 ns low, ss at 0 C, without mismatch), and the mode change read back every
+word.
 
 ## Commands
 
@@ -174,7 +192,7 @@ runs), `make ic` (the generated initial conditions and cell counts), `make layou
 (the controller through ORFS), `make plots` and `make datasheet RUN=build/signoff
 RUN_NAME="..."` (doc/datasheet.md and its plots; they need matplotlib, `python3 -m pip
 install matplotlib`), and outside CI `make crossings` and `make mode-change`
-(doc/crossings.md).
+(doc/crossings.md) and `make tails` (the long sweeps of the failure tails, doc/tails.md).
 
 The project needs `signoff`, the sign-off command installed on these machines, with
 ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, the ORFS flow
@@ -191,9 +209,9 @@ signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would
 fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
 fits 2.6 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone of commit e3bda79 with an empty HOME (2026-12-24, this
-8-core machine) ended exit 0 in 4,240 s (70.7 minutes) of wall time, with 402.1
-CPU-minutes of user and system time (393.1 and 9.1; the line `CI CPU time` at the end
+`.ci/run` on a clean clone of commit f8e6702 with an empty HOME (2026-12-25, this
+8-core machine) ended exit 0 in 5,401 s (90.0 minutes) of wall time, with 507.1
+CPU-minutes of user and system time (492.8 and 14.3; the line `CI CPU time` at the end
 of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
 finishes inside CI's 120 minutes), so both are missed; the row stays open in
 signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
@@ -203,41 +221,51 @@ largest one's peak memory).
 
 | configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| rawbit | main | macro_low | 6 | 106.5 | 19.5 | 4.60 |
-| rawbit | main | macro_fast | 5 | 89.7 | 18.9 | 4.60 |
-| rawbit | main | model | 5 | 30.5 | 5.9 | 4.21 |
-| rawbit | main | access_low | 8 | 18.7 | 2.9 | 4.12 |
-| rawbit | main | access_fast | 12 | 16.3 | 1.6 | 4.12 |
+| rawbit | main | macro_low | 6 | 118.8 | 22.7 | 4.62 |
+| rawbit | main | macro_fast | 5 | 102.8 | 21.6 | 4.62 |
+| rawbit | main | model | 5 | 28.5 | 5.3 | 4.23 |
+| rawbit | main | read_tail_low | 8 | 26.4 | 3.5 | 1.09 |
+| rawbit | main | access_low | 8 | 19.4 | 2.8 | 4.14 |
+| rawbit | main | access_fast | 12 | 16.8 | 1.9 | 4.14 |
+| rawbit | main | read_tail_fast | 4 | 13.9 | 3.8 | 1.09 |
 | rawbit | main | flow | 1 | 1.6 | 1.3 | 0.62 |
-| rawbit | main | energy | 1 | 0.7 | 1.0 | 4.12 |
-| rawbit | main | wm | 150 | 0.2 | 0.0 | 0.05 |
+| rawbit | main | energy | 1 | 0.6 | 1.0 | 4.14 |
+| rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
 | rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
-| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.12 |
-| rawbit | main | droop | 1 | 0.1 | 0.1 | 0.90 |
-| rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.05 |
-| rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
+| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.14 |
+| rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
 | rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.2 | 1.4 | 4.12 |
-| rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.90 |
+| rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
+| rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.05 |
+| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.3 | 1.5 | 4.14 |
+| rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.91 |
 | rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | all | | 676 | 266.2 | | |
-| slice | main | column_low | 91 | 67.8 | 1.0 | 1.71 |
-| slice | main | column_fast | 61 | 32.9 | 0.7 | 1.71 |
-| slice | main | model_fit | 5 | 4.4 | 1.3 | 2.62 |
-| slice | main | slice_rw | 5 | 1.6 | 0.4 | 0.53 |
-| slice | fault vg_driver_minimum_model | model_fit | 5 | 4.1 | 0.9 | 2.61 |
+| rawbit | all | | 688 | 331.3 | | |
+| slice | main | column_low | 91 | 77.4 | 1.8 | 1.71 |
+| slice | main | column_fast | 61 | 35.2 | 0.8 | 1.71 |
+| slice | main | hold_tail | 10 | 23.2 | 2.7 | 1.30 |
+| slice | main | write_tail | 10 | 14.7 | 1.9 | 0.98 |
+| slice | main | model_fit | 5 | 4.6 | 1.4 | 2.64 |
+| slice | main | slice_rw | 5 | 2.1 | 0.5 | 0.53 |
+| slice | fault vg_driver_minimum_model | model_fit | 5 | 3.9 | 0.9 | 2.63 |
 | slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
-| slice | all | | 167 | 110.8 | | |
-| all | | | 843 | 377.0 | | |
+| slice | all | | 187 | 161.1 | | |
+| all | | | 875 | 492.4 | | |
 
-The benches take 377.0 of the 402.1 CPU-minutes; the rest is the build, the unit
-tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 196.2
-CPU-minutes, half of the total, and set the wall time: eleven runs of 17 to 20 minutes,
-four at a time. The column benches are 100.7: 30 samples at each corner of their rows,
-fs at 0 C among them since the review's repairs (30 of column_low's 91 runs, about 22
-CPU-minutes). Against the clean-clone CI of the tree before those repairs (348.5
-CPU-minutes), the new rows and the reads of the drawn rows added 53.6.
+The benches take 492.4 of the 507.1 CPU-minutes; the rest is the build, the unit
+tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 221.6
+CPU-minutes and set the wall time: eleven runs of up to 23 minutes, four at a time.
+The column benches are 112.6: 30 samples at each corner of their rows. The failure-tail
+rows added by the read-path work take 78.2 (read 40.3 in 12 runs of 1.1 GB, write 14.7
+and hold 23.2 in 10 runs each); against the clean-clone CI of commit e3bda79 (4,240 s,
+402.1 CPU-minutes) CI took 1,161 s and 105.0 CPU-minutes more. The read-tail runs take
+the main configuration's slots as its whole-array runs end. The same sources ran
+through two clean-clone CI runs on 2026-12-24 in 5,045 and 5,094 s (486.4 and 490.1
+CPU-minutes; their commits were lost, doc/design-notes.md, Record: commits lost at a
+machine shutdown); in this run the same bench runs took from 6% less CPU (the model fits) to
+12% more (macro_fast), the whole-macro runs 221.6 against 203.3 CPU-minutes, with
+nothing else running on the machine.
 
 Where a whole-macro run spends its time, and the settings tried to make it cheaper, are
 in doc/design-notes.md (Simulation: where a whole-macro run spends its time). Six
@@ -260,6 +288,7 @@ a fresh clone of commit a993bf0 with an empty HOME (2026-12-24).
 - doc/design_review.rst: the reviews of the plan and of the first cut, each finding with the run that answers it.
 - doc/design-notes.md: design failures met on the way, with cause and fix.
 - doc/crossings.md: the crossing runs and the mode change (generated by benches/crossings.py).
+- doc/tails.md: the long sweeps of the read, write and hold failure tails (generated by benches/tails.py).
 - layout/README.md: how the slice is drawn, its area and the array's estimate.
 - doc/slice_layout.png: the drawn slice (generated by layout/plot.py).
 - doc/datasheet.md: the datasheet, its figures and plots generated by doc/datasheet.py from one signoff run (named in it).

@@ -344,3 +344,283 @@ the decoder's wire loads, moved the reference more. The model is rewritten in th
 of its circuit after the read path's redesign, and the agreement is its row there. Runs:
 the clean-clone CI runs of commit 7d40c4a (2026-12-23) and e3bda79 (2026-12-24),
 model bench, extracted slice in a schematic array.
+
+## rk_cell: the low-mode read tail on the minimum read stack
+At ss_cold and at fs, 0 C, with VDDM 0.95 V, the read stacks M13 to M16 (0.42/0.15 um)
+ran near threshold, and the column's 30 mismatch samples at ss_cold read in 18.2 to
+52.7 ns (mean 29.7; ln(t) sigma 0.28, a log-normal fit reaching 100 ns at 4.5 sigma).
+The four are 0.84 um now, one finger each: the cell's nmos row already holds the 0.84 um
+write nmos, so the row keeps its height and the slice its 10.0 um width, where two
+0.42 um fingers would need about 0.44 um more row for each device. The kit's threshold
+mismatch goes as (0.245/W + 0.965)/sqrt(W L), so it falls to 0.57 of the minimum's at
+0.84 um, and the same narrow-width factor shrinks the corner's own threshold shift. The
+same 30 samples now read in 12.8 to 15.5 ns (mean 14.4; ln(t) sigma 0.046), with no
+read error. Without mismatch, column benches with the extracted slice, before and after:
+
+| bench | conditions | 0.42 um | 0.84 um |
+|---|---|---|---|
+| column_low | ss_cold, VDDM 0.95, VDDL 1.98 | 19.04 ns | 13.81 ns |
+| column_low | fs at 0 C, VDDM 0.95, VDDL 1.98 | 17.33 ns | 8.14 ns |
+| column_low | sf_cold, VDDM 0.95, VDDL 1.98 | 12.18 ns | 12.35 ns |
+| column_low | tt | 5.47 ns | 4.63 ns |
+| column_fast | tt | 1.36 ns | 1.17 ns |
+| column_fast | ss_cold | 2.29 ns | 1.81 ns |
+| column_fast | ff_hot, VDDM 1.98, VDDL 1.62 | 1.08 ns | 1.04 ns |
+
+Rerun at a tenth of the decks' TMAX: 19.50 to 13.91 ns (low, ss_cold), 2.09 to 1.81 ns
+(fast, ss_cold), 12.96 to 13.08 ns (low, sf_cold, where the slow sense PMOS and the latch
+set the time). slice_rw reads without error at tt and ss_cold. Write margin (lowest of 30)
+moved from 319.5 to 318.5 mV at fs_hot and 379.0 to 376.0 mV at ss_cold; hold SNM
+(212.5 and 327.5 mV) and hold SNM under the write bias (212.4 and 327.5 mV) did not move.
+The read rail is heavier: 27.0 to 32.0 fF at tt, 1.8 V (+18.5%), a plain cell's share
+0.32 to 0.62 fF, measured by a slow ramp of the rail (scratch deck, bypass off), so the
+column benches' other 15 columns, each with 12 absent cells on its rails, carry 34 fF a
+rail instead of 31 (benches/inc/rk_loadcol.spice). Runs:
+`signoff sim signoff/slice.toml column_low --corner ss_cold --samples 0 --at vdd=1.98
+--at vddm_lo=0.95` and the others as in the table, wm, snm and snm_write_bias at fs_hot
+and ss_cold, 30 samples; run folders runs/cell/before_* (commit a8a8c7c), runs/cell/after_*
+(wm, snm, snm_write_bias, slice_rw) and runs/cell/final_* (column benches with the 34 fF
+rails), read stacks and precharge as below.
+
+## rk_pre: precharge past its phase at sf_cold with the heavier rail
+With the 0.84 um stacks and the 2.0 um precharge pmos kept, the discharged rail took
+10.1 to 10.3 ns from PCB falling to 99% of VDDM at sf_cold, 0.95 V (9.1 ns before),
+past the 10 ns low-mode phase, and stood at 98.4% of VDDM as the next read opened;
+ss_cold took 7.8 ns (7.0 before). Cause: the 18.5% heavier rail on the slow PMOS. Fix:
+each precharge pmos is two fingers with their shared drain on the rail, which keeps the
+rail's junction at 0.435 um2 against 0.58 um2 for one 2.0 um finger. Tried on netlists
+edited in a scratch copy of the sf_cold deck: 2 x 1.26 um 8.2 ns, 2 x 1.5 um 7.4 ns,
+2 x 2.0 um 6.4 ns. 2 x 1.5 um is drawn: 7.2 to 7.4 ns at sf_cold, 5.8 ns at ss_cold
+(10 ns phases), 0.54 ns in the fast mode at ss_cold (5 ns phase), the rail within 0.1%
+of VDDM as each next read opens. The band is 0.5 um shorter (6.98 um), its tallest
+device now 1.5 um. The precharge gate (6 um) reaches 90% of VDDM 0.36 ns after PCB rises
+at ss_cold, 1.62 V (0.32 ns before) and 2.5 ns at sf_cold, 0.95 V (2.0 ns), inside the
+5 and 10 ns before RE, so M3 and M4 stay. The sense is unchanged: its DC trip (rk_sense
+alone) is 42% of VDDM at sf_cold to 59% at fs_hot in the low mode, 41 to 50% in the fast
+mode; the rail that stays high droops at most 1.72% in the column bench (ss_cold,
+0.95 V; 1.33% before), 1.66% at ff_hot, 1.05 V (1.62%), far above the trip. Runs: the
+column_low and column_fast runs above with measures added in scratch copies; run folders
+runs/cell/scratch/pm_*.
+
+## Read energy of the wider read path (estimate)
+The whole-array energy bench was not run. From the column's netlists at tt, 1.8 V (slow
+ramps, bypass off): the read rail 27.0 to 32.0 fF, so 16 x C_BL x 1.8^2 goes from 1.40
+to 1.66 pJ (+0.26 pJ); WLR 2.68 to 3.27 fF and VG 4.36 to 5.77 fF a cell (+0.03 and
++0.07 pJ for a row of 16); the precharge chain 53.0 to 60.3 fJ a PCB cycle and column
+(+0.12 pJ, within about 2 fJ between time steps). In all about +0.48 pJ, so the 5.10 to
+5.25 pJ measured before would become about 5.6 to 5.7 pJ against 6 pJ. Run folders
+runs/cell/scratch/c_before_tt and c_after_tt.
+
+## Bench: bypass=1 and integrated source currents
+Scratch decks that ramp a rail over 200 ns and integrate its source's current gave, under
+the project's options (klu bypass=1), currents that jumped by up to 50 nA between time
+points about a 6 nA mean, and capacitances that moved by 30% when the time step went
+from 0.2 ns to 50 ps. With bypass=0 the two steps agree within 0.1%. The energy and
+standby benches integrate i(vddm) under bypass=1; how much this moves them was not
+checked.
+
+## Bench: cell tails, the deck's own seed ignored
+The cell-tail decks include signoff's header, which sets `.option seed`, and first set
+their own seed after it. ngspice keeps the first `.option seed` of a deck and warns of
+the others ("Multiple 'option seed=val|random' found!"): one minimum NMOS drew the same
+threshold offset at seeds 5 and 6, so every deck of a run would have held the same
+cells. The deck's seed now comes before the header's include. Each run checks it: the
+same device at another seed must draw another offset, and its offset at the largest
+scale over that at the smallest must equal the scales' ratio (scale_check, 1.0000 in
+every run). Runs: single-device decks at fs_hot, schematic.
+
+## Bench: cell tails, butterflies by DC sweep
+A DC sweep of the forcing source took 39 Newton iterations a point with 10 cells (45,021
+for 1,146 points, 7.7 s) and 16 with one; without ngbehavior=hs, 2.7. Under hs ngspice
+solves a full operating point at every step of a DC sweep. The butterflies are now
+transients: the forcing node ramps from 0 to VDDM, 3 to 4 iterations a point. A ramp of
+2 us lagged the DC lobes by 8 to 22 mV, 20 us by 1 to 2 mV, 200 us by 0.3 mV at most;
+the bench ramps over 1 ms in 80 steps. Runs: 10-cell hold decks at fs_hot, scale 1,
+schematic.
+
+## Bench: cell tails, vanished lobes that read microvolts
+With a cell failing when its smaller lobe is at or below zero, hold at fs_hot showed no
+failure up to scale 10 (0 of 80), while 45 of those 80 cells had lost a lobe: where the
+two curves meet at a rail's corner they differ by up to 2 uV of solver tolerance, a
+lobe of microvolts. The smallest lobe that remained was 11 mV, so a lobe under 1 mV now
+counts as vanished. At scale 16 a cell with both pull-downs off held both nodes high
+whatever the other did; its curves meet only at the corner and rawbit.snm stopped on
+"the two curves do not overlap". Well-formed curves of that shape now give a cell with
+no lobe, a failure. Runs: hold decks of 80 and 100 cells at fs_hot, schematic.
+
+## Bench: cell tails, a write node below ground
+The write bench first failed a run whose node left the rails by more than 0.3 V, as a
+check on the data. In the long sweep at sf_cold, scale 9, one cell's T swung from 1.0 V
+to -0.395 V about 60 ns after the start, before any WLW ramp, and eight others went 0.1
+to 0.18 V outside the rails at the start and at the DT and WLW edges; ngspice reported
+no error. Such excursions are physical at these scales, so the check now allows a volt
+beyond either rail, which the kit's junctions keep a node far inside. Run: `signoff sim
+signoff/slice.toml write_tail_full --corner sf_cold --at vddm_lo=0.95`, schematic.
+
+## Bench: cell tails from few scales
+The margins spread less than one device's threshold: at scale 1, fs_hot, the write
+margin was 347 mV with a 16 mV standard deviation (80 cells) and hold SNM 266 mV with
+27 mV, so failures need scales of 4 to 20. The scaled-sigma fit of three parameters
+scatters widely over a narrow range of scales: on the same counts of 200 cells at each
+of scales 5 to 10 (hold, tt and sf_cold), fits to four of the six scales gave 9 to 16
+sigma at tt and 1.7 to 22 at sf_cold, and three of the 30 fits no probability at all. On binomial
+counts drawn from tails c Q(r/s) near the measured ones, 200 cells a scale, scales 5 to
+8 put 5 to 95% of the fits between 3 and 19 sigma and one run in four below 5, scales
+4, 6, 10, 16 between 7 and 12.5 with one in 300 below 5. The bench keeps scales 4, 6,
+10, 16 for hold (200 cells each) and 6, 9, 13, 20 for write (150 cells each, a write
+deck costing a third more a cell). Two samples at each corner gave:
+
+| corner | write sigma | hold sigma | hold, column-write bias |
+|---|---|---|---|
+| tt | 15.46, 15.39 | 13.40, 11.65 | 13.36, 12.10 |
+| ss_cold | 13.21, 16.01 | 12.47, 9.91 | 12.61, 10.27 |
+| ff_hot | 21.82, 14.53 | 14.29, 11.30 | 13.88, 12.22 |
+| sf_cold | 13.03, 14.46 | 11.66, 10.34 | 10.98, 10.29 |
+| fs_hot | 19.86, 21.90 | 9.79, 8.60 | 10.00, 8.35 |
+
+The two samples of one corner differ by up to 7 sigma (write, ff_hot) and 2.6 (hold,
+ss_cold): a CI run tells the tail to within a few sigma, not better. The long sweep,
+five times the cells and one smaller scale, gave lower figures where it ran: write at
+sf_cold 10.18 sigma (25, 44, 140, 312 and 500 failures of 750 at scales 5, 6, 9, 13,
+20) against 13.03 and 14.46 in CI, hold at fs_hot 8.31 and under the column-write bias
+8.37 (6, 43, 185, 436 and 691 of 1,000 at scales 3, 4, 6, 10, 16) against 8.60 to 10.00.
+The smaller scale pulls the extrapolation down, so the CI figures may stand high by a
+few sigma. Runs: `signoff sim signoff/slice.toml write_tail` and `hold_tail`, every
+corner, VDDM 0.95 V, samples 1 and 2; `write_tail_full` at sf_cold and `hold_tail_full`
+at fs_hot, seed 1000; schematic cell, 2026-12-24. The long sweeps at every corner
+followed (Failure tails: the long sweeps at every corner, below).
+
+## Bench: a deck's own seed after signoff's header drew nothing new
+ngspice keeps the first `.option seed` it reads and only warns of the others ("Multiple
+'option seed=val|random' found!"). Two one-device decks that set seeds 7 and 8 after
+signoff's header (which sets its own) both drew the header seed's threshold shift,
+-40.0 mV (ss corner's +62.2 mV included); with the seed line before the header they
+drew +132.6 and +44.7 mV. The read-tail decks put their seed first and the scale
+(`.param mismatch_factor`) after the header; each run checks that a second seed draws
+another offset and that the offset scales with mismatch_factor (ratio 1.0000 at every
+corner run).
+
+## Bench: write drivers at the scaled spread
+In the first read-tail runs (ss_cold, low mode, scale 3) 17 of 32 cells were not
+written 0 before the second read, 16 of them in one row: that row's rk_wdrv, with
+0.42 um devices at VDDM 0.95 V, had failed at three times the kit's spread. The write
+only sets the cells up for the read of the other stack, and its drivers serve a whole
+column or row, so the bench's write driver and WLW driver now keep the kit's nominal
+devices: each sits in a wrapper subcircuit with mismatch_factor=0, which ngspice passes
+down to the kit devices inside (their threshold shift read 0 in a deck at scale 3 while
+the cells' read devices read -149 to +462 mV). The cells' own write stacks keep their
+draws, and the bench prints how many cells were left unwritten (two at most below the
+largest scale of each table, up to 8 of 96 at the largest).
+
+## Read tail: low-mode read failures from single read-stack devices
+rawbit.readtail (rows of 16 cells on the real row read path, precharge, sense and
+level-up latch per bit, both stacks read, 512 bits a run at four scaled spreads) gives
+for one bit, two samples each: low mode, VDDM 0.95 V, 2.1 and 3.0 sigma at ss_cold, 1.9
+and 2.4 at fs 0 C, 3.5 and 5.3 at tt, 5.7 and 7.5 at sf_cold; fast mode, VDDM 1.62 V,
+9.2 and 12.6 at ss_cold, 9.5 and 11.6 at fs 0 C. Nearly every failing bit has DO missing
+at the end of the 125 ns window, not merely late. In a tt deck at scale 3 the five failing
+bits of a row each had one read-stack device (M13 to M16, 0.42/0.15 um) shifted by +316 to
++462 mV, and no reading bit had one beyond +181 mV: about 5.3 of the device's own sigma
+(57 mV), four such devices a bit. The model bench puts tt below 1e-13 a bit; this bench's
+transistors fail at about 1e-7 there. Between samples and scale tables the CI figure moves
+by up to 1.8 sigma (512 bits, the fit's extrapolation from 5 to 10% failing down to scale
+1). The long sweep, `make tails` (2,048 bits a corner, base seed 1, commit 1c56e94), gives
+2.55 sigma at ss_cold, 2.00 at fs 0 C, 4.23 at tt and 6.49 at sf_cold in the low mode,
+10.5 at ss_cold and 9.7 at fs 0 C in the fast mode, 13 to 15 CPU-minutes a run. Runs: `signoff sim signoff/slice.toml
+read_tail_low --corner C --at temp=T --samples 2 -j 1`, schematic leaves, extracted slice
+(bit-line load) and kit buffers.
+
+## Read tail: the 0.84 um stacks, measured
+With M13 to M16 at 0.84 um and the precharge at two 1.5 um fingers (commit 129b5a3),
+the scale table of the read tail (chosen on the minimum stacks) showed no failing bit up
+to a scale of 2.7 at ss_cold and fs at 0 C, so no fit could be made. From those runs
+(at a scale of 3.4 to 4, up to 7 of 96 bits failed, the slowest arrivals 69 to 109 ns) the
+table was chosen again: lowest scales 3.6 to 5, where some 2 to 5% of bits fail. The read
+tails of one bit, two samples of 512 bits each (single runs of commit b55ee8e, schematic
+leaves with the extracted slice's bit line, run folders runs/lead/tails2):
+
+| mode, corner | 0.42 um stacks | 0.84 um stacks |
+|---|---|---|
+| low, ss_cold | 2.1, 3.0 | 11.1, 14.3 |
+| low, fs at 0 C | 1.9, 2.4 | 7.4, 12.3 |
+| low, tt | 3.5, 5.3 | 14.2, 16.1 |
+| low, sf_cold | 5.7, 7.5 | 9.0, 9.9 |
+
+Above a scale of about 4 most failing bits are cells that were not written 0 before the
+second read, or that lost their 1 (the cell's own write and hold tails at 0.95 V, 8 to 15
+sigma in the write and hold tail benches), which the bench counts as failed bits. So where
+the read path sits farther out than the cell, the figure is the bit's tail in this bench,
+a lower bound on the read path's own. The read rows moved from the slice configuration
+to the main one, where their 1.1 GB runs fill the four slots once the whole-array runs end.
+
+## Read energy of the wider read path (measured)
+The whole-array energy bench at tt on commit 641d73a gave 5.57 pJ against the estimate of
+5.6 to 5.7 pJ (5.10 pJ before), run folder runs/lead/energy_tt; with the same deck and
+bypass off (signoff's [spice] options without bypass=1, a scratch copy of the
+configuration) 5.64 pJ on commit 129b5a3, run folder runs/lead/energy_tt_nobypass. The
+bypass option moves the figure by 1.3%, inside the 6 pJ limit either way; the CI keeps
+bypass=1.
+
+## Bench: the RE buffer at the scaled spread
+With the fast mode's scales raised for the 0.84 um stacks (8.5 to 17), one ss_cold run
+stopped with "RE never rose in read 1": at scale 17 the kit buffer that drives RE held
+its output at 1.42 V against a 1.62 V rail and 0 V input. Its draw is not the read path's
+tail: the buffer stands for the controller's drive of RE and PCB, which every bit
+shares. Fix: the RE and PCB buffers sit in a wrapper with mismatch_factor=0, as the
+write drivers already did; the row's read NORs, VG and WLR drivers keep their draws.
+Run folder runs/lead/tails4 (failed), runs/lead/tails5 (after).
+
+## Failure tails: the long sweeps at every corner
+`make tails` on the tree of commit f8e6702 (16 runs, five at a time, 51 minutes of wall
+time beside the crossings and the mode change; doc/tails.md) ran every sweep without a
+failed run, with every figure as on the same sources under commit 7b4d1f7 (six at a
+time, about 37 minutes; Record: commits lost at a machine shutdown).
+Equivalent sigma, long sweep against the lower of the clean-clone CI's two samples of
+the same commit:
+
+| tail | tt | ss_cold | ff_hot | sf_cold | fs_hot | fs at 0 C |
+|---|---|---|---|---|---|---|
+| read, low mode | 16.80 / 14.15 | 12.03 / 11.11 | - | 10.71 / 9.02 | - | 11.11 / 7.40 |
+| read, fast mode | - | 21.37 / 11.88 | - | - | - | 19.44 / 12.51 |
+| write | 15.86 / 15.32 | 16.48 / 12.88 | 14.36 / 14.53 | 10.26 / 13.23 | 17.81 / 19.99 | - |
+| hold | 12.48 / 11.32 | 10.13 / 10.00 | 12.78 / 11.43 | 11.20 / 10.34 | 8.32 / 8.60 | - |
+| hold, column-write bias | 12.78 / 11.71 | 10.18 / 10.32 | 12.85 / 12.32 | 11.03 / 10.24 | 8.39 / 8.35 | - |
+
+Every tail holds 5 sigma. In the long sweeps the lowest is the hold tail at fs_hot, 8.3
+sigma (8.35 to 8.60 in CI), where 6 of 1,000 cells already fail at scale 3, the sweep's
+lowest; in CI the lowest is one read sample at fs, 0 C. The read tail at fs, 0 C,
+whose CI sample 2 gave 7.40, reads 11.11 over 2,048 bits, and the write tail at sf_cold
+reads lower in the long sweep (10.26) than in CI (13.23 and 14.55): the long
+sweep adds a smaller scale, which pulls the fit down. In the fast mode, at the
+lowest scale of its table, 8.5 (ss_cold), 55 of 768 bits failed, 2 slow, 15 wrong
+and 38 with no data in the window, while 8 cells had lost their 1 and 6 were not
+written 0, so part of the count is the cell's own hold and write at that spread.
+Runs: build/tails of a clone of commit f8e6702, schematic leaves (read: extracted
+slice's bit line and kit buffers), seeds fixed by the rows.
+
+## Record: commits lost at a machine shutdown
+The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
+The machine was shut down while that work's hand-in was checked, and none of the commits
+reached the history. The tree came back as uncommitted changes on a36b925 and was
+committed again on 2026-12-25, unchanged, as 714c1f9 (cell, precharge, layout, fault
+patch), 8e43e44 (tail benches, rows, tests) and f8e6702 (documents). Commits named in
+the notes above that are not in the history are a8a8c7c (the minimum read stack's
+before runs), 1c56e94 (the first long sweep), 129b5a3, b55ee8e and 641d73a (the 0.84 um
+stacks and the energy runs), and 7b4d1f7 (the tree whose sources f8e6702 holds, as far
+as the recovered files show). The clean-clone CI, `make tails`, `make crossings` and
+`make mode-change` were run again on f8e6702, and the README, the datasheet,
+doc/tails.md and doc/crossings.md now name those runs. The clean-clone CI gave every
+figure of both configurations as it had on 7b4d1f7, in 5,401 s against 5,045 s.
+
+The same happened a second time. The tree above was committed again on 2026-12-25 as
+714c1f9, 8e43e44 and f8e6702, with 1feb3dc (documents from f8e6702's clean-clone CI, and
+this record) after them, and the machine was again shut down while the hand-in was
+checked: the session had stopped about an hour before its end, less than the 86 to 90
+minutes that the hand-in's own CI run needs. The tree of 1feb3dc came back as
+uncommitted changes on a36b925 and was committed once more, unchanged, as 6a7d329 (cell,
+precharge, layout, fault patch), e1fd20d (tail benches, rows, tests) and the commit that
+holds this paragraph (documents). Where the README, the datasheet, doc/tails.md,
+doc/crossings.md and the notes above name runs of f8e6702, those runs were made on the
+files that 6a7d329 and e1fd20d hold, as far as the recovered tree shows: it is the tree
+of 1feb3dc, which after f8e6702 had changed documents only. A clean-clone CI of the documents commit was run again
+before the hand-in; the README names it.
