@@ -72,8 +72,8 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit f8e6702 on 2026-12-25
-(`.ci/run` with an empty HOME, 5,401 s): `signoff run signoff/rawbit.toml` ended
+The figures below come from the clean-clone CI run of commit 38dbf00 on 2026-12-25
+(`.ci/run` with an empty HOME, 4,621 s): `signoff run signoff/rawbit.toml` ended
 SIGNOFF PASS (41 of 41 items, faults 3 of 3) and `signoff run signoff/slice.toml`
 SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 17 of 17 rows, faults 2 of 2).
 Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
@@ -172,7 +172,7 @@ five were caught in the run above.
 
 The crossings of the specification's ranges and the mode change are run outside CI
 (`make crossings`, `make mode-change`) and recorded in doc/crossings.md, from commit
-f8e6702 on 2026-12-25: 180 runs, none missed its row (slowest column reads 1.81 ns fast
+f8e6702 on 2026-12-25 (a lost commit whose sources 6a7d329 and e1fd20d hold; design notes, Record: commits lost at a machine shutdown): 180 runs, none missed its row (slowest column reads 1.81 ns fast
 and 13.9 ns low, ss at 0 C, without mismatch), and the mode change read back every
 word.
 
@@ -209,9 +209,9 @@ signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would
 fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
 fits 2.6 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone of commit f8e6702 with an empty HOME (2026-12-25, this
-8-core machine) ended exit 0 in 5,401 s (90.0 minutes) of wall time, with 507.1
-CPU-minutes of user and system time (492.8 and 14.3; the line `CI CPU time` at the end
+`.ci/run` on a clean clone of commit 38dbf00 with an empty HOME (2026-12-25, this
+8-core machine) ended exit 0 in 4,621 s (77.0 minutes) of wall time, with 446.1
+CPU-minutes of user and system time (433.0 and 13.1; the line `CI CPU time` at the end
 of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
 finishes inside CI's 120 minutes), so both are missed; the row stays open in
 signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
@@ -221,51 +221,53 @@ largest one's peak memory).
 
 | configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| rawbit | main | macro_low | 6 | 118.8 | 22.7 | 4.62 |
-| rawbit | main | macro_fast | 5 | 102.8 | 21.6 | 4.62 |
-| rawbit | main | model | 5 | 28.5 | 5.3 | 4.23 |
-| rawbit | main | read_tail_low | 8 | 26.4 | 3.5 | 1.09 |
-| rawbit | main | access_low | 8 | 19.4 | 2.8 | 4.14 |
-| rawbit | main | access_fast | 12 | 16.8 | 1.9 | 4.14 |
-| rawbit | main | read_tail_fast | 4 | 13.9 | 3.8 | 1.09 |
-| rawbit | main | flow | 1 | 1.6 | 1.3 | 0.62 |
-| rawbit | main | energy | 1 | 0.6 | 1.0 | 4.14 |
+| rawbit | main | macro_low | 6 | 102.1 | 18.1 | 4.62 |
+| rawbit | main | macro_fast | 5 | 82.3 | 17.3 | 4.62 |
+| rawbit | main | model | 5 | 27.4 | 5.3 | 4.23 |
+| rawbit | main | read_tail_low | 8 | 22.2 | 3.2 | 1.09 |
+| rawbit | main | access_low | 8 | 16.7 | 2.5 | 4.14 |
+| rawbit | main | access_fast | 12 | 15.3 | 1.7 | 4.14 |
+| rawbit | main | read_tail_fast | 4 | 11.9 | 3.2 | 1.09 |
+| rawbit | main | flow | 1 | 1.7 | 1.3 | 0.62 |
+| rawbit | main | energy | 1 | 0.5 | 0.8 | 4.14 |
 | rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
 | rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
-| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.14 |
+| rawbit | main | standby | 1 | 0.2 | 0.4 | 4.14 |
 | rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
 | rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
 | rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
 | rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.05 |
-| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.3 | 1.5 | 4.14 |
+| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.1 | 1.3 | 4.14 |
 | rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.91 |
 | rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | all | | 688 | 331.3 | | |
-| slice | main | column_low | 91 | 77.4 | 1.8 | 1.71 |
-| slice | main | column_fast | 61 | 35.2 | 0.8 | 1.71 |
-| slice | main | hold_tail | 10 | 23.2 | 2.7 | 1.30 |
-| slice | main | write_tail | 10 | 14.7 | 1.9 | 0.98 |
-| slice | main | model_fit | 5 | 4.6 | 1.4 | 2.64 |
-| slice | main | slice_rw | 5 | 2.1 | 0.5 | 0.53 |
-| slice | fault vg_driver_minimum_model | model_fit | 5 | 3.9 | 0.9 | 2.63 |
+| rawbit | all | | 688 | 282.4 | | |
+| slice | main | column_low | 91 | 60.4 | 0.9 | 1.71 |
+| slice | main | column_fast | 61 | 30.1 | 0.7 | 1.71 |
+| slice | main | hold_tail | 10 | 18.6 | 2.0 | 1.30 |
+| slice | main | write_tail | 10 | 15.5 | 1.9 | 0.98 |
+| slice | main | model_fit | 5 | 4.6 | 1.5 | 2.64 |
+| slice | main | slice_rw | 5 | 1.6 | 0.4 | 0.53 |
+| slice | fault vg_driver_minimum_model | model_fit | 5 | 4.0 | 1.0 | 2.63 |
 | slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
-| slice | all | | 187 | 161.1 | | |
-| all | | | 875 | 492.4 | | |
+| slice | all | | 187 | 134.7 | | |
+| all | | | 875 | 417.1 | | |
 
-The benches take 492.4 of the 507.1 CPU-minutes; the rest is the build, the unit
-tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 221.6
-CPU-minutes and set the wall time: eleven runs of up to 23 minutes, four at a time.
-The column benches are 112.6: 30 samples at each corner of their rows. The failure-tail
-rows added by the read-path work take 78.2 (read 40.3 in 12 runs of 1.1 GB, write 14.7
-and hold 23.2 in 10 runs each); against the clean-clone CI of commit e3bda79 (4,240 s,
-402.1 CPU-minutes) CI took 1,161 s and 105.0 CPU-minutes more. The read-tail runs take
+The benches take 417.1 of the 446.1 CPU-minutes; the rest is the build, the unit
+tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 184.4
+CPU-minutes and set the wall time: eleven runs of up to 18 minutes, four at a time.
+The column benches are 90.5: 30 samples at each corner of their rows. The failure-tail
+rows added by the read-path work take 68.2 (read 34.1 in 12 runs of 1.1 GB, write 15.5
+and hold 18.6 in 10 runs each); against the clean-clone CI of commit e3bda79 (4,240 s,
+402.1 CPU-minutes) CI took 381 s and 44.0 CPU-minutes more. The read-tail runs take
 the main configuration's slots as its whole-array runs end. The same sources ran
-through two clean-clone CI runs on 2026-12-24 in 5,045 and 5,094 s (486.4 and 490.1
-CPU-minutes; their commits were lost, doc/design-notes.md, Record: commits lost at a
-machine shutdown); in this run the same bench runs took from 6% less CPU (the model fits) to
-12% more (macro_fast), the whole-macro runs 221.6 against 203.3 CPU-minutes, with
-nothing else running on the machine.
+through three earlier clean-clone CI runs, in 5,045 and 5,094 s on 2026-12-24 and 5,401 s
+on 2026-12-25 (486.4, 490.1 and 507.1 CPU-minutes; their commits were lost,
+doc/design-notes.md, Record: commits lost at a machine shutdown), with every figure
+the same as in this run; the same bench runs took up to 28% more CPU there (column_low
+77.4 against 60.4 CPU-minutes in the run of 2026-12-25, the whole-macro runs 203.3 to
+221.6 against 184.4 here), so a run's cost on this machine varies by that much from one
+boot to the next.
 
 Where a whole-macro run spends its time, and the settings tried to make it cheaper, are
 in doc/design-notes.md (Simulation: where a whole-macro run spends its time). Six

@@ -622,5 +622,7 @@ precharge, layout, fault patch), e1fd20d (tail benches, rows, tests) and the com
 holds this paragraph (documents). Where the README, the datasheet, doc/tails.md,
 doc/crossings.md and the notes above name runs of f8e6702, those runs were made on the
 files that 6a7d329 and e1fd20d hold, as far as the recovered tree shows: it is the tree
-of 1feb3dc, which after f8e6702 had changed documents only. A clean-clone CI of the documents commit was run again
-before the hand-in; the README names it.
+of 1feb3dc, which after f8e6702 had changed documents only. A clean-clone CI of the documents commit, 38dbf00, was run
+again before the hand-in: exit 0 in 4,621 s, both configurations SIGNOFF PASS with every
+figure as on f8e6702 (the datasheet regenerated from it differs only in the run it
+names); the README and the datasheet name it.
