@@ -12,7 +12,7 @@ class ModelError(Exception):
 
 # LAWS
 class PowerLaw:
-    """y = k * (V - vt)**a; a delay has a negative a, a current a positive one."""
+    """y = k * (V - vt)**a: a driver's current, its threshold vt and its exponent a."""
 
     def __init__(self, k, vt, a):
         self.k, self.vt, self.a = k, vt, a
@@ -48,63 +48,6 @@ class PowerLaw:
         return cls(data["k"], data["vt"], data["a"])
 
 
-class DelayLaw:
-    """t = t0 + k * (V - vt)**a: a fixed part, and a part that slows as V nears vt."""
-
-    def __init__(self, t0, k, vt, a):
-        self.t0, self.k, self.vt, self.a = t0, k, vt, a
-
-    def __call__(self, volts):
-        if volts <= self.vt:
-            raise ModelError(f"{volts:.3f} V is at or below the fitted threshold {self.vt:.3f} V")
-        return self.t0 + self.k * (volts - self.vt) ** self.a
-
-    @classmethod
-    def fit(cls, volts, values, steps=80):
-        """Least squares of the relative error over vt and a, with t0 >= 0 and k linear."""
-        points = checked_points(volts, values, least=4)
-        if any(y <= 0 for _, y in points):
-            raise ModelError("a delay law needs positive delays")
-        lowest = min(v for v, _ in points)
-        best = None
-        for i in range(steps):
-            vt = -0.5 + (lowest - 0.02 + 0.5) * i / steps
-            for j in range(steps):
-                a = -4.0 + 3.8 * j / steps
-                rows = [(1 / y, (v - vt) ** a / y) for v, y in points]
-                t0, k = weighted_pair(rows)
-                if t0 < 0:
-                    t0, k = 0.0, sum(x for _, x in rows) / sum(x * x for _, x in rows)
-                if k <= 0:
-                    continue
-                error = sum((t0 * u + k * x - 1) ** 2 for u, x in rows)
-                if best is None or error < best[0]:
-                    best = (error, t0, k, vt, a)
-        if best is None:
-            raise ModelError("no delay law fits these points")
-        return cls(*best[1:])
-
-    def to_dict(self):
-        return {"law": "t0+k*(V-vt)^a", "t0": self.t0, "k": self.k, "vt": self.vt, "a": self.a}
-
-    @classmethod
-    def from_dict(cls, data):
-        return cls(data["t0"], data["k"], data["vt"], data["a"])
-
-
-def weighted_pair(rows):
-    """Least squares of t0 * u + k * x = 1 over the rows (u, x)."""
-    suu = sum(u * u for u, _ in rows)
-    sux = sum(u * x for u, x in rows)
-    sxx = sum(x * x for _, x in rows)
-    su = sum(u for u, _ in rows)
-    sx = sum(x for _, x in rows)
-    det = suu * sxx - sux * sux
-    if det == 0:
-        return 0.0, sx / sxx
-    return (su * sxx - sx * sux) / det, (suu * sx - sux * su) / det
-
-
 class Line:
     """y = y0 + slope * V"""
 
@@ -126,6 +69,23 @@ class Line:
     @classmethod
     def from_dict(cls, data):
         return cls(data["y0"], data["slope"])
+
+
+class Constant:
+    """y = value: a load capacitance taken from the netlist, or a factor"""
+
+    def __init__(self, value):
+        self.value = value
+
+    def __call__(self, volts=None):
+        return self.value
+
+    def to_dict(self):
+        return {"law": "c", "value": self.value}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data["value"])
 
 
 def checked_points(volts, values, least):
@@ -199,8 +159,43 @@ class Model:
         self.transistor = transistor or []
 
     # ACCESS
+    # t_access = t_row + t_on + C_BL * (VDDM - V_trip) / I_read + t_sense + t_lvlup
+    # Each term is C * dV / I of its named driver, C from the netlist's loads and I fitted
+    # at this corner to that block's own simulation; fF * V / uA = ns.
+
+    def t_select_ns(self, vddm):
+        """RE to RSEL: the read NOR charges C_SEL, the VG driver's and row inverter's gates;
+        I_select also carries the fanout's edge on read_bar ahead of it."""
+        c_sel, i_sel = self.access["c_select_ff"](), self.access["i_select_ua"](vddm)
+        return c_sel * (vddm / 2) / i_sel
+
+    def t_driver_ns(self, vddm):
+        """RSEL to the later of WLR and VG: the WLR driver charges C_WLR, 16 cells' WLR gates
+        and the row wire."""
+        c_wlr, i_row = self.access["c_wlr_ff"](), self.access["i_row_ua"](vddm)
+        return c_wlr * (vddm / 2) / i_row
+
     def t_row_ns(self, vddm):
-        return self.access["t_row_ns"](vddm)
+        return self.t_select_ns(vddm) + self.t_driver_ns(vddm)
+
+    def t_edge_ns(self, vddm):
+        """The WLR (or VG) edge, 0 to 100% as a ramp: C_WLR * VDDM / I_edge."""
+        return self.access["c_wlr_ff"]() * vddm / self.access["i_edge_ua"](vddm)
+
+    def t_on_ns(self, vddm):
+        """The read stack's turn-on behind the WLR and VG edge.
+
+        The stack's gate drive ramps 0 to VDDM in t_edge, and the stack carries
+        I_read * ((v - V_T) / (VDDM - V_T))**alpha once v passes its threshold V_T, with
+        V_T and alpha those of the fitted I_read law. Against full current from the
+        edge's middle, the bit line's charge falls behind by
+            t_on = k_on * t_edge * (1/2 - (1 - V_T / VDDM) / (alpha + 1))
+        where k_on (1 for a true ramp) is fitted to the chain's bit-line times.
+        """
+        stack = self.access["i_read_ua"]
+        v_t, alpha = stack.vt, stack.a
+        lag = 0.5 - (1 - v_t / vddm) / (alpha + 1)
+        return self.access["k_on"]() * self.t_edge_ns(vddm) * lag
 
     def c_bitline_ff(self, vddm):
         return self.access["c_bitline_ff"](vddm)
@@ -209,22 +204,47 @@ class Model:
         return self.access["v_trip"](vddm)
 
     def i_read_ua(self, vddm):
+        """The read stack of the selected cell and the row's VG driver in series."""
         return self.access["i_read_ua"](vddm)
 
     def t_bitline_ns(self, vddm):
+        """C_BL * (VDDM - V_trip) / I_read"""
         swing = vddm - self.v_trip(vddm)
-        return self.c_bitline_ff(vddm) * swing / self.i_read_ua(vddm)   # fF V / uA = ns
+        return self.c_bitline_ff(vddm) * swing / self.i_read_ua(vddm)
 
     def t_sense_ns(self, vddm):
-        return self.access["t_sense_ns"](vddm)
+        """Bit line at the trip to SQ at VDDM / 2: the sense inverter charges C_SQ, the
+        level-up's set NMOS gate."""
+        c_sq, i_sense = self.access["c_sq_ff"](), self.access["i_sense_ua"](vddm)
+        return c_sq * (vddm / 2) / i_sense
+
+    def t_set_ns(self, vddm, vddl):
+        """SQ1 high: the set NMOS (gate at VDDM) pulls the latch node C_LATCH from VDDL to
+        VDDL / 2 against the latch PMOS (gate at 0, source at VDDL); DO rises."""
+        c_latch = self.access["c_latch_ff"]()
+        net = self.access["i_set_ua"](vddm) - self.access["i_latch_p_ua"](vddl)
+        if net <= 0:
+            raise ModelError(f"VDDM {vddm:.3f} V, VDDL {vddl:.3f} V: the latch PMOS holds "
+                             "against the set NMOS")
+        return c_latch * (vddl / 2) / net
 
     def t_lvlup_ns(self, vddm, vddl):
-        return vddl * self.access["t_lvlup_ns_per_v"](vddm)
+        """SQ at VDDM / 2 to DO at VDDL / 2, the later of the two directions: reset is the
+        same fight on the other node, then the latch PMOS alone charges C_LATCH to VDDL / 2
+        and DO falls."""
+        c_latch, i_p = self.access["c_latch_ff"](), self.access["i_latch_p_ua"](vddl)
+        if i_p <= 0:
+            raise ModelError(f"VDDL {vddl:.3f} V: the latch PMOS carries no current")
+        return self.t_set_ns(vddm, vddl) + c_latch * (vddl / 2) / i_p
+
+    def terms_ns(self, vddm, vddl):
+        return {"t_row": self.t_row_ns(vddm), "t_on": self.t_on_ns(vddm),
+                "t_bitline": self.t_bitline_ns(vddm), "t_sense": self.t_sense_ns(vddm),
+                "t_lvlup": self.t_lvlup_ns(vddm, vddl)}
 
     def t_access_ns(self, mode, vddm, vddl):
         check_mode(mode)
-        return (self.t_row_ns(vddm) + self.t_bitline_ns(vddm) + self.t_sense_ns(vddm)
-                + self.t_lvlup_ns(vddm, vddl))
+        return sum(self.terms_ns(vddm, vddl).values())
 
     # FAILURE
     def log10_p_fail_bit(self, mode, vddm):
@@ -321,7 +341,7 @@ class Model:
 
 
 def law_from_dict(data):
-    laws = {"k*(V-vt)^a": PowerLaw, "t0+k*(V-vt)^a": DelayLaw, "y0+slope*V": Line}
+    laws = {"k*(V-vt)^a": PowerLaw, "y0+slope*V": Line, "c": Constant}
     if data.get("law") not in laws:
         raise ModelError(f"unknown law {data.get('law')!r}")
     return laws[data["law"]].from_dict(data)
@@ -333,18 +353,60 @@ def check_mode(mode):
 
 
 # FIT FROM BLOCK POINTS
-def fit_access(blocks, vddl):
-    """blocks: per VDDM point, the block figures of the bench (see rawbit.modelbench)."""
+def fit_current(volts, c_ff, swing, delays_ns):
+    """The driver's current law from its delays: I = C * swing(V) / t, then k * (V - vt)**a."""
+    if any(not (math.isfinite(t) and t > 0) for t in delays_ns):
+        raise ModelError("a block delay is not positive and finite")
+    return PowerLaw.fit(volts, [c_ff * swing(v) / t for v, t in zip(volts, delays_ns)])
+
+
+def fit_access(blocks, latches, loads):
+    """blocks: per VDDM point, the block figures of the bench (see rawbit.modelbench);
+    latches: per VDDM and VDDL, the level-up deck's set and reset times;
+    loads: the C of each term's node, in fF, from the netlist."""
     volts = [row["vddm"] for row in blocks]
     column = lambda name: [row[name] for row in blocks]
-    return {
-        "t_row_ns": DelayLaw.fit(volts, column("t_row_ns")),
+    half = lambda v: v / 2
+    # the latch: reset less set is the PMOS alone charging C_LATCH to VDDL / 2; the set
+    # NMOS carries the net current of the set direction and the PMOS's
+    c_latch = loads["c_latch_ff"]
+    pmos, set_currents = [], []
+    for point in latches:
+        vddl, t_set, t_reset = point["vddl"], point["t_set_ns"], point["t_reset_ns"]
+        if not (math.isfinite(t_set) and math.isfinite(t_reset) and 0 < t_set < t_reset):
+            raise ModelError(f"latch at VDDM {point['vddm']} V, VDDL {vddl} V: set {t_set} ns, "
+                             f"reset {t_reset} ns")
+        i_p = c_latch * (vddl / 2) / (t_reset - t_set)
+        pmos.append({"vddl": vddl, "i": i_p})
+        set_currents.append({"vddm": point["vddm"], "i": c_latch * (vddl / 2) / t_set + i_p})
+    access = {name: Constant(loads[name])
+              for name in ("c_select_ff", "c_wlr_ff", "c_sq_ff", "c_latch_ff")}
+    access.update({
+        "i_select_ua": fit_current(volts, loads["c_select_ff"], half, column("t_select_ns")),
+        "i_row_ua": fit_current(volts, loads["c_wlr_ff"], half, column("t_driver_ns")),
+        "i_edge_ua": fit_current(volts, loads["c_wlr_ff"], lambda v: v, column("t_edge_ns")),
         "c_bitline_ff": Line.fit(volts, column("c_bitline_ff")),
         "v_trip": Line.fit(volts, column("v_trip")),
         "i_read_ua": PowerLaw.fit(volts, column("i_read_ua")),
-        "t_sense_ns": DelayLaw.fit(volts, column("t_sense_ns")),
-        "t_lvlup_ns_per_v": DelayLaw.fit(volts, [t / vddl for t in column("t_lvlup_ns")]),
-    }
+        "i_sense_ua": fit_current(volts, loads["c_sq_ff"], half, column("t_sense_ns")),
+        "i_set_ua": PowerLaw.fit([p["vddm"] for p in set_currents], [p["i"] for p in set_currents]),
+        "i_latch_p_ua": Line.fit([p["vddl"] for p in pmos], [p["i"] for p in pmos]),
+        "k_on": Constant(1.0),
+    })
+    # k_on: least squares of the turn-on against the chain's bit-line time less C dV / I,
+    # each point weighed by its whole read path
+    partial = Model("fit", None, access)
+    rows = []
+    for row in blocks:
+        v = row["vddm"]
+        measured = row["t_bitline_chain_ns"] - partial.t_bitline_ns(v)
+        rows.append((partial.t_on_ns(v), measured, row["t_chain_ns"]))
+    top = sum(f * t / w ** 2 for f, t, w in rows)
+    bottom = sum(f * f / w ** 2 for f, _, w in rows)
+    if bottom <= 0:
+        raise ModelError("the WLR edge gives no turn-on to fit")
+    access["k_on"] = Constant(top / bottom)
+    return access
 
 
 def logs(currents):

@@ -12,8 +12,13 @@ from rawbit.snm import MeasurementError, lobe_squares
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Supplies of the block points and of the mismatch samples
+# Supplies of the block points and of the mismatch samples; the block decks also run at
+# CHECK_VDDM, which no fit sees, to check the model between the two modes' supplies
 BLOCK_VDDM = (0.95, 1.02, 1.1, 1.62, 1.8, 1.98)
+CHECK_VDDM = 1.3
+SUPPLIES = BLOCK_VDDM + (CHECK_VDDM,)
+# The level-up latch runs at both ends of VDDL, since it sets the low mode's skew rows
+LATCH_VDDL = (1.62, 1.98)
 MISMATCH_VDDM = (0.95, 1.02, 1.1, 1.8)
 SAMPLES = 20
 COLUMNS = 16
@@ -163,6 +168,17 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
+def read_bar_wire_ff():
+    """The read_bar line's wire estimate, from spice/rk_rowdec.spice."""
+    path = os.path.join(ROOT, "spice", "rk_rowdec.spice")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == "cw_read_bar":
+                return spice_number(fields[3]) * 1e15
+    raise BenchError(f"{path}: no cw_read_bar")
+
+
 def quad_wire_ff():
     """The column wire estimate over the quads, from spice/rk_column.spice."""
     path = os.path.join(ROOT, "spice", "rk_column.spice")
@@ -183,7 +199,7 @@ def static_deck(env):
               f"vfrac frac 0 dc {AC_BIAS} PWL(0 1 {RAMP_START} 1 {RAMP_START + RAMP} {RAMP_LOW})", ""]
     ics = []
     nodeset = []
-    for k, vddm in enumerate(BLOCK_VDDM):
+    for k, vddm in enumerate(SUPPLIES):
         lines += [f"* VDDM {vddm} V", f"vddm_{k} vddm_{k} 0 {vddm}",
                   f"ebl_{k} bl_{k} 0 frac 0 {vddm}",
                   "* read stacks of a whole row, VG driver and WLR driver selected",
@@ -207,12 +223,12 @@ def static_deck(env):
         lines.append(".ic " + " ".join(ics[index:index + 8]))
     for index in range(0, len(nodeset), 8):
         lines.append(".nodeset " + " ".join(nodeset[index:index + 8]))
-    currents = " ".join(f"i(vm_{k})" for k in range(len(BLOCK_VDDM)))
-    senses = " ".join(f"v(xsl_{k}.sq1)" for k in range(len(BLOCK_VDDM)))
-    probes = " ".join(f"i(vac_{k}) i(vcc_{k})" for k in range(len(BLOCK_VDDM)))
+    currents = " ".join(f"i(vm_{k})" for k in range(len(SUPPLIES)))
+    senses = " ".join(f"v(xsl_{k}.sq1)" for k in range(len(SUPPLIES)))
+    probes = " ".join(f"i(vac_{k}) i(vcc_{k})" for k in range(len(SUPPLIES)))
     lines += [f".save v(frac) {currents} {senses} {probes}", "", ".control", "set num_threads=1",
               "ac lin 1 100meg 100meg"]
-    for k in range(len(BLOCK_VDDM)):
+    for k in range(len(SUPPLIES)):
         lines += [f"let cs_{k} = abs(imag(i(vac_{k}))) / (2 * pi * 1e8)",
                   f"let cc_{k} = abs(imag(i(vcc_{k}))) / (2 * pi * 1e8)",
                   f"echo RESULT cslice_{k} $&cs_{k}", f"echo RESULT ccell_{k} $&cc_{k}"]
@@ -227,14 +243,14 @@ RAMP_START, RAMP, RAMP_LOW = 5e-9, 200e-9, 0.05
 
 
 def parse_static(folder, text, slice_cells=4):
-    count = len(BLOCK_VDDM)
+    count = len(SUPPLIES)
     names = [f"cslice_{k}" for k in range(count)] + [f"ccell_{k}" for k in range(count)]
     values = results(text, names, "static")
     ramp = read_columns(os.path.join(folder, "static_ramp.txt"), 1 + 2 * count, least=50)
     ramp = [row for row in ramp if row[0] >= RAMP_START]
     fractions = [row[1] for row in ramp]
     points = []
-    for k, vddm in enumerate(BLOCK_VDDM):
+    for k, vddm in enumerate(SUPPLIES):
         sq1 = [row[2 + count + k] for row in ramp]
         trip = crossing(fractions[::-1], sq1[::-1], vddm / 2, rising=False)
         if trip is None:
@@ -273,7 +289,8 @@ def chain_deck(env, static, names):
                   f"xbre_{k} ire 0 0 vddl vddl re_{k} sky130_fd_sc_hd__buf_4",
                   f"xfan_{k} re_{k} rbar_{k} vddm_{k} 0 rk_row_fanout",
                   "* the selected row's read NOR and the 15 others on read_bar",
-                  f"xsel_{k} 0 rbar_{k} rsel_{k} vddm_{k} 0 rk_row_readnor"]
+                  f"xsel_{k} 0 rbar_{k} rsel_{k} vddm_{k} 0 rk_row_readnor",
+                  f"crb_{k} rbar_{k} 0 {read_bar_wire_ff():.4g}f"]
         for row in range(1, 16):
             lines.append(f"xnsel_{k}_{row} vddm_{k} rbar_{k} nsel_{k}_{row} vddm_{k} 0 rk_row_readnor")
         lines += [f"xvg_{k} rsel_{k} vg_{k} vddm_{k} 0 rk_row_vgdrv",
@@ -310,12 +327,17 @@ def chain_deck(env, static, names):
                     f"v(xc_{k}_{column}.f)={0 if one else vddm}",
                     f"v(qt_{k}_{column})={vddm}", f"v(qf_{k}_{column})={vddm}"]
         lines.append("")
-        saves += [f"v(re_{k})", f"v(vg_{k})", f"v(wlr_{k})", f"v(qfa_{k})", f"v(qtb_{k})",
+        saves += [f"v(re_{k})", f"v(rsel_{k})", f"v(vg_{k})", f"v(wlr_{k})", f"v(qfa_{k})", f"v(qtb_{k})",
                   f"v(xsa_{k}.sq1)", f"v(xsb_{k}.sq0)", f"v(doa_{k})", f"v(dob_{k})"]
         half = vddm / 2
         meas_lines += [f"meas tran tre_{k} when v(re_{k})={vdd / 2} rise=1",
+                     f"meas tran tsel_{k} when v(rsel_{k})={half} rise=1",
                      f"meas tran tvg_{k} when v(vg_{k})={half} fall=1",
                      f"meas tran twl_{k} when v(wlr_{k})={half} rise=1",
+                     f"meas tran tvg90_{k} when v(vg_{k})={0.9 * vddm} fall=1",
+                     f"meas tran tvg10_{k} when v(vg_{k})={0.1 * vddm} fall=1",
+                     f"meas tran twl10_{k} when v(wlr_{k})={0.1 * vddm} rise=1",
+                     f"meas tran twl90_{k} when v(wlr_{k})={0.9 * vddm} rise=1",
                      f"meas tran tbla_{k} when v(qfa_{k})={trip} fall=1",
                      f"meas tran tsqa_{k} when v(xsa_{k}.sq1)={half} rise=1",
                      f"meas tran tdoa_{k} when v(doa_{k})={vdd / 2} rise=1",
@@ -324,9 +346,10 @@ def chain_deck(env, static, names):
                      f"meas tran tdob_{k} when v(dob_{k})={vdd / 2} fall=1"]
     for index in range(0, len(ics), 6):
         lines.append(".ic " + " ".join(ics[index:index + 6]))
-    for index in range(0, len(saves), 9):
-        lines.append(".save " + " ".join(saves[index:index + 9]))
-    lines += ["", ".control", "set num_threads=1", "tran 20p 150n 0 0.5n"] + meas_lines
+    for index in range(0, len(saves), 10):
+        lines.append(".save " + " ".join(saves[index:index + 10]))
+    # TMAX 50 ps: at 0.5 ns the sense and DO edges were crossed in one or two steps
+    lines += ["", ".control", "set num_threads=1", "tran 10p 150n 0 50p"] + meas_lines
     for k in range(len(static)):
         for name in CHAIN_TIMES:
             lines.append(f"echo RESULT {name}_{k} $&{name}_{k}")
@@ -334,7 +357,8 @@ def chain_deck(env, static, names):
     return "\n".join(lines)
 
 
-CHAIN_TIMES = ("tre", "tvg", "twl", "tbla", "tsqa", "tdoa", "tblb", "tsqb", "tdob")
+CHAIN_TIMES = ("tre", "tsel", "tvg", "twl", "tvg90", "tvg10", "twl10", "twl90", "tbla", "tsqa",
+               "tdoa", "tblb", "tsqb", "tdob")
 
 
 def parse_chain(text, static):
@@ -348,10 +372,136 @@ def parse_chain(text, static):
         lvlup = max(time["tdoa"] - time["tsqa"], time["tdob"] - time["tsqb"])
         chain_total = max(time["tdoa"], time["tdob"]) - time["tre"]
         bitline = max(time["tbla"], time["tblb"]) - row_end
-        blocks.append(dict(point, t_row_ns=row_end - time["tre"], t_sense_ns=sense,
-                           t_lvlup_ns=lvlup, t_bitline_chain_ns=bitline,
+        # the gate drive's edge, 0 to 100% as a ramp: the slower of WLR's rise and VG's fall
+        edge = max(time["twl90"] - time["twl10"], time["tvg10"] - time["tvg90"]) / 0.8
+        blocks.append(dict(point, t_row_ns=row_end - time["tre"],
+                           t_select_ns=time["tsel"] - time["tre"],
+                           t_driver_ns=row_end - time["tsel"], t_edge_ns=edge,
+                           t_sense_ns=sense, t_lvlup_ns=lvlup, t_bitline_chain_ns=bitline,
                            t_chain_ns=chain_total))
     return blocks
+
+
+def latch_deck(env, blocks, names):
+    """Level-up latch per VDDM and per VDDL end: the slice's own sense and rk_lvlup, with
+    its wires, read by a bit line that falls from VDDM to 0 at the mean rate of the read
+    path's bit line from VDDM to the trip."""
+    lines = deck_head("model blocks: the slice's sense and level-up latch at both ends of VDDL", env)
+    ics, meas_lines, tags = [], [], []
+    start_ns = 1.0
+    longest = 0.0
+    for k, point in enumerate(blocks):
+        vddm = point["vddm"]
+        fall_ns = point["t_bitline_chain_ns"] * vddm / (vddm - point["v_trip"])
+        longest = max(longest, fall_ns)
+        lines += [f"* VDDM {vddm} V, bit line falling in {fall_ns:.3f} ns",
+                  f"vddm_{k} vddm_{k} 0 {vddm}",
+                  f"vfall_{k} fall_{k} 0 PWL(0 {vddm} {start_ns}n {vddm} {start_ns + fall_ns:.4f}n 0)"]
+        for j, vddl in enumerate(LATCH_VDDL):
+            tag = f"{k}_{j}"
+            idle = f"0 0 0 0 0 0 0 0 vddm_{k} vddm_{k} vddm_{k} vddm_{k} vddl_{tag} 0 0"
+            lines += [f"vddl_{tag} vddl_{tag} 0 {vddl}",
+                      "* a reads 1: QF falls, SQ1 sets the latch, DO rises; b reads 0",
+                      f"xsa_{tag} {idle} doa_{tag} vddm_{k} fall_{k} dta_{tag} dfa_{tag}"
+                      f" vddm_{k} vddl_{tag} 0 rk_slice",
+                      f"xda_{tag} doa_{tag} 0 0 vddl_{tag} vddl_{tag} nda_{tag} sky130_fd_sc_hd__buf_1",
+                      f"xsb_{tag} {idle} dob_{tag} fall_{k} vddm_{k} dtb_{tag} dfb_{tag}"
+                      f" vddm_{k} vddl_{tag} 0 rk_slice",
+                      f"xdb_{tag} dob_{tag} 0 0 vddl_{tag} vddl_{tag} ndb_{tag} sky130_fd_sc_hd__buf_1"]
+            ics += [f"v(xsa_{tag}.{names['latch_n']})={vddl}", f"v(xsa_{tag}.{names['latch']})=0",
+                    f"v(xsb_{tag}.{names['latch_n']})=0", f"v(xsb_{tag}.{names['latch']})={vddl}"]
+            meas_lines += [f"meas tran tsqa_{tag} when v(xsa_{tag}.sq1)={vddm / 2} rise=1",
+                           f"meas tran tdoa_{tag} when v(doa_{tag})={vddl / 2} rise=1",
+                           f"meas tran tsqb_{tag} when v(xsb_{tag}.sq0)={vddm / 2} rise=1",
+                           f"meas tran tdob_{tag} when v(dob_{tag})={vddl / 2} fall=1"]
+            tags.append(tag)
+        lines.append("")
+    for index in range(0, len(ics), 8):
+        lines.append(".ic " + " ".join(ics[index:index + 8]))
+    saves = [f"v(xsa_{tag}.sq1) v(doa_{tag}) v(xsb_{tag}.sq0) v(dob_{tag})" for tag in tags]
+    for index in range(0, len(saves), 4):
+        lines.append(".save " + " ".join(saves[index:index + 4]))
+    stop = start_ns + longest + 20
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.1f}n 0 20p"] + meas_lines
+    for tag in tags:
+        for name in LATCH_TIMES:
+            lines.append(f"echo RESULT {name}_{tag} $&{name}_{tag}")
+    lines += ["rusage", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+LATCH_TIMES = ("tsqa", "tdoa", "tsqb", "tdob")
+
+
+def parse_latch(text, static):
+    """Per VDDM and VDDL: set (a, DO rises) and reset (b, DO falls), SQ at VDDM / 2 to DO
+    at VDDL / 2."""
+    names = [f"{name}_{k}_{j}" for k in range(len(static)) for j in range(len(LATCH_VDDL))
+             for name in LATCH_TIMES]
+    values = results(text, names, "latch")
+    points = []
+    for k, point in enumerate(static):
+        for j, vddl in enumerate(LATCH_VDDL):
+            time = {name: values[f"{name}_{k}_{j}"] * 1e9 for name in LATCH_TIMES}
+            points.append({"vddm": point["vddm"], "vddl": vddl,
+                           "t_set_ns": time["tdoa"] - time["tsqa"],
+                           "t_reset_ns": time["tdob"] - time["tsqb"]})
+    return points
+
+
+# LOADS FROM THE NETLIST
+# Gate oxide of the kit's 1.8 V devices: eps_ox / toxe, toxe 4.148 nm in the 01v8 models
+C_OX_FF_PER_UM2 = 8.3
+
+
+def leaf_text(netlist, name):
+    """The .subckt NAME of the configuration's netlist, or of its xschem netlist."""
+    for path in (netlist, os.path.join(ROOT, "build", "xschem", f"{name}.spice")):
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            text = handle.read().replace("\n+", " ")
+        body = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text,
+                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if body:
+            return body.group(0)
+    raise BenchError(f"no subcircuit {name} in {netlist} or build/xschem")
+
+
+def gate_ff(body, node):
+    """Gate-oxide capacitance on one node of a subcircuit: W * L * C_ox of each device
+    whose gate it is (the device line's third node)."""
+    total = 0.0
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0] not in "xXmM" or fields[2] != node:
+            continue
+        size = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
+        if "W" not in size or "L" not in size:
+            raise BenchError(f"device {fields[0]}: no W or L")
+        total += float(size["W"]) * float(size["L"]) * C_OX_FF_PER_UM2
+    if total == 0:
+        raise BenchError(f"no gate on {node}")
+    return total
+
+
+def loads_ff(netlist, names, body):
+    """The C of each term's node, in fF (the bit line's comes from the static deck's AC);
+    the slice's nodes add its extracted wire, none in a schematic slice."""
+    cell = leaf_text(netlist, "rk_cell")
+    lvlup = leaf_text(netlist, "rk_lvlup")
+    latch_n = names["latch_n"].split(".")[-1] if "." in names["latch_n"] else names["latch_n"]
+    return {
+        # read NOR's load: the VG driver's and the row inverter's gates
+        "c_select_ff": gate_ff(leaf_text(netlist, "rk_row_vgdrv"), "A")
+                       + gate_ff(leaf_text(netlist, "rk_row_inv"), "A"),
+        # WLR driver's load: 16 cells' two read-access gates and the row wire
+        "c_wlr_ff": COLUMNS * (gate_ff(cell, "WLR") + ROW_WIRE["wlr"] * 1e15),
+        # sense inverter's load: the level-up's set NMOS gate and the wire
+        "c_sq_ff": gate_ff(lvlup, "SQ1") + slice_wire_ff(body, "sq1"),
+        # latch node: the other latch inverter's and the DO inverter's gates and the wire
+        "c_latch_ff": gate_ff(lvlup, "LATCH_N") + slice_wire_ff(body, latch_n),
+    }
 
 
 def mismatch_deck(env):
@@ -537,6 +687,7 @@ def main(argv=None):
         try:
             static = parse_static(folder, finish(folder, jobs[0]))
             blocks = parse_chain(run(folder, "chain", chain_deck(env, static, names)), static)
+            latches = parse_latch(run(folder, "latch", latch_deck(env, blocks, names)), blocks)
             samples = None
             if not fit_only:
                 finish(folder, jobs[1])
@@ -547,10 +698,14 @@ def main(argv=None):
                     process.kill()
                     process.wait()
 
-        model = Model(env["corner"], env["vdd"], fit_access(blocks, env["vdd"]),
+        fitted = [block for block in blocks if block["vddm"] in BLOCK_VDDM]
+        check = [block for block in blocks if block["vddm"] not in BLOCK_VDDM]
+        loads = loads_ff(env["netlist"], names, body)
+        model = Model(env["corner"], env["vdd"],
+                      fit_access(fitted, [p for p in latches if p["vddm"] in BLOCK_VDDM], loads),
                       fit_failure(samples) if samples else None, read_windows_ns(),
-                      {"blocks": blocks, "mismatch": samples,
-                       "c_slice_wire_ff": slice_wire_ff(body)})
+                      {"blocks": fitted, "check": check, "latch": latches, "loads_ff": loads,
+                       "mismatch": samples, "c_slice_wire_ff": slice_wire_ff(body)})
         vddm = {"fast": env["vddm_hi"], "low": env["vddm_lo"]}
         predicted = {mode: model.t_access_ns(mode, vddm[mode], env["vdd"]) for mode in MODES}
 
@@ -570,6 +725,18 @@ def main(argv=None):
           " tran_ figures are the bench's own transistor reads")
     for mode in MODES:
         print(f"t_access_{mode}_ns = {predicted[mode]:.4f}")
+    for mode in MODES:
+        for name, value in model.terms_ns(vddm[mode], env["vdd"]).items():
+            print(f"{name}_{mode}_ns = {value:.4f}")
+    print(f"* {prefix}: model against the chain deck's transistors at a VDDM no fit saw, and at"
+          " each fitted one; signed, in percent of the chain's read path")
+    for block in check + fitted:
+        chain = block["t_chain_ns"]
+        error = (model.t_access_ns("fast", block["vddm"], env["vdd"]) - chain) / chain * 100
+        label = "check" if block in check else "fitted"
+        supply = f"{block['vddm']:.2f}".replace(".", "v")
+        print(f"chain_error_{label}_{supply}_pct = {error:.2f}")
+    print(f"k_on = {model.access['k_on']():.3f}")
     if fit_only:
         return 0
     for read in model.transistor:
@@ -579,9 +746,11 @@ def main(argv=None):
         except BenchError as problem:
             print(f"{prefix}: {mode} mode: {problem}", file=sys.stderr)
             return 1
+        signed = (predicted[mode] - read["t_access_ns"]) / read["t_access_ns"] * 100
         print(f"tran_access_{mode}_ns = {read['t_access_ns']:.4f}")
         print(f"tran_read_errors_{mode} = {read['read_errors']:.0f}")
         print(f"access_error_{mode}_pct = {error:.2f}")
+        print(f"access_error_signed_{mode}_pct = {signed:.2f}")
     for mode in MODES:
         logs = model.log10_p_fail_bit(mode, vddm[mode])
         for name in ("write", "hold", "read", "total"):

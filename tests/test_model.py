@@ -3,26 +3,87 @@ import os
 
 import pytest
 
-from rawbit.model import (DelayLaw, Line, Model, ModelError, PowerLaw, fit_access, fit_failure,
-                          log10_tail, mean_and_sigma, tail)
+from rawbit.model import (Constant, Line, Model, ModelError, PowerLaw,
+                          fit_access, fit_failure, log10_tail, mean_and_sigma, tail)
 from rawbit.modelbench import BenchError, crossing, read_columns, results
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VOLTS = [0.9, 1.0, 1.1, 1.62, 1.8, 1.98]
 
 
-def synthetic_blocks(vddl=1.8):
-    """Block points from known laws, as the bench would fit them."""
+# Known drivers: C in fF from the "netlist", currents in uA as k * (V - vt)**a
+LOADS = {"c_select_ff": 40.0, "c_wlr_ff": 70.0, "c_sq_ff": 4.0, "c_latch_ff": 4.4}
+K_ON = 1.2
+
+
+def i_select(v):
+    return 300.0 * (v - 0.5) ** 1.4
+
+
+def i_row(v):
+    return 500.0 * (v - 0.45) ** 1.3
+
+
+def i_edge(v):
+    return 250.0 * (v - 0.45) ** 1.3
+
+
+def i_read(v):
+    return 60.0 * (v - 0.55) ** 1.3
+
+
+def i_sense(v):
+    return 40.0 * (v - 0.6) ** 2.0
+
+
+def i_set(vddm):
+    return 200.0 * (vddm - 0.5) ** 1.5
+
+
+def i_latch_p(vddl):
+    return 30.0 * (vddl - 0.6)
+
+
+def t_set(vddm, vddl):
+    return LOADS["c_latch_ff"] * vddl / 2 / (i_set(vddm) - i_latch_p(vddl))
+
+
+def t_reset(vddm, vddl):
+    return t_set(vddm, vddl) + LOADS["c_latch_ff"] * vddl / 2 / i_latch_p(vddl)
+
+
+def known_terms(v, vddl):
+    """Each term worked by hand from the known drivers."""
+    edge = LOADS["c_wlr_ff"] * v / i_edge(v)
+    bitline = (26.0 + 0.5 * v) * (v - (0.1 + 0.4 * v)) / i_read(v)
+    return {"t_row": LOADS["c_select_ff"] * v / 2 / i_select(v) + LOADS["c_wlr_ff"] * v / 2 / i_row(v),
+            "t_on": K_ON * edge * (0.5 - (1 - 0.55 / v) / (1.3 + 1)),
+            "t_bitline": bitline,
+            "t_sense": LOADS["c_sq_ff"] * v / 2 / i_sense(v),
+            "t_lvlup": t_reset(v, vddl)}
+
+
+def synthetic_blocks(vddl=1.8, volts=VOLTS):
+    """Block points from the known drivers, as the bench would measure them."""
     rows = []
-    for v in VOLTS:
+    for v in volts:
+        terms = known_terms(v, vddl)
         rows.append({"vddm": v,
-                     "t_row_ns": 0.05 + 0.3 * (v - 0.6) ** -1.5,
+                     "t_select_ns": LOADS["c_select_ff"] * v / 2 / i_select(v),
+                     "t_driver_ns": LOADS["c_wlr_ff"] * v / 2 / i_row(v),
+                     "t_edge_ns": LOADS["c_wlr_ff"] * v / i_edge(v),
                      "c_bitline_ff": 26.0 + 0.5 * v,
                      "v_trip": 0.1 + 0.4 * v,
-                     "i_read_ua": 60.0 * (v - 0.55) ** 1.3,
-                     "t_sense_ns": 0.1 * (v - 0.65) ** -2.0,
-                     "t_lvlup_ns": vddl * 0.2 * (v - 0.7) ** -0.8})
+                     "i_read_ua": i_read(v),
+                     "t_bitline_chain_ns": terms["t_on"] + terms["t_bitline"],
+                     "t_sense_ns": terms["t_sense"],
+                     "t_chain_ns": sum(terms.values())})
     return rows
+
+
+def synthetic_latches(volts=VOLTS):
+    return [{"vddm": v, "vddl": vddl, "t_set_ns": t_set(v, vddl), "t_reset_ns": t_reset(v, vddl)}
+            for v in volts for vddl in (1.62, 1.98)]
 
 
 def synthetic_samples():
@@ -38,7 +99,7 @@ def synthetic_samples():
 
 
 def model(vddl=1.8, failure=True):
-    return Model("tt", vddl, fit_access(synthetic_blocks(vddl), vddl),
+    return Model("tt", vddl, fit_access(synthetic_blocks(vddl), synthetic_latches(), LOADS),
                  fit_failure(synthetic_samples()) if failure else None,
                  {"fast": 10.0, "low": 125.0})
 
@@ -61,27 +122,6 @@ def test_power_law_catches_a_factor_of_two():
         assert law(v) == pytest.approx(2.5 * (v - 0.45) ** -1.4, rel=0.01)
 
 
-def test_delay_law_recovers_fixed_and_supply_parts():
-    volts = [0.95, 1.02, 1.1, 1.62, 1.8, 1.98]
-    law = DelayLaw.fit(volts, [0.4 + 0.2 * (v - 0.7) ** -1.5 for v in volts])
-    for v in volts + [1.0, 1.4]:
-        assert law(v) == pytest.approx(0.4 + 0.2 * (v - 0.7) ** -1.5, rel=0.02)
-    assert law.t0 == pytest.approx(0.4, abs=0.05)
-
-
-def test_delay_law_catches_a_factor_of_two():
-    volts = [0.95, 1.02, 1.1, 1.62, 1.8, 1.98]
-    law = DelayLaw.fit(volts, [0.4 + 0.2 * (v - 0.7) ** -1.5 for v in volts])
-    doubled = DelayLaw.fit(volts, [0.8 + 0.4 * (v - 0.7) ** -1.5 for v in volts])
-    for v in (0.95, 1.62):
-        assert doubled(v) / law(v) == pytest.approx(2.0, rel=0.02)
-
-
-def test_delay_law_needs_four_supplies():
-    with pytest.raises(ModelError):
-        DelayLaw.fit([0.95, 1.1, 1.8], [3.0, 2.0, 1.0])
-
-
 def test_line_recovers_slope_and_sign():
     law = Line.fit([0.9, 1.0, 1.8], [0.1 + 0.4 * v for v in (0.9, 1.0, 1.8)])
     assert law.y0 == pytest.approx(0.1)
@@ -90,19 +130,109 @@ def test_line_recovers_slope_and_sign():
     assert falling.slope == pytest.approx(-0.4)
 
 
+# ACCESS TERMS, EACH C V / I OF ITS DRIVER
+# 1.3 V is none of the fitted supplies
+def test_row_term_known_answer():
+    fitted, v = model(), 1.3
+    assert fitted.t_select_ns(v) == pytest.approx(40.0 * v / 2 / i_select(v), rel=0.01)
+    assert fitted.t_driver_ns(v) == pytest.approx(70.0 * v / 2 / i_row(v), rel=0.01)
+    assert fitted.t_row_ns(v) == pytest.approx(known_terms(v, 1.8)["t_row"], rel=0.01)
+    # the fitted current is the driver's, C taken from the loads
+    assert fitted.access["i_row_ua"](v) == pytest.approx(i_row(v), rel=0.01)
+
+
+def test_bitline_term_known_answer():
+    fitted, v = model(), 1.3
+    assert fitted.t_bitline_ns(v) == pytest.approx((26.65 * (1.3 - 0.62)) / i_read(v), rel=0.01)
+
+
+def test_sense_term_known_answer():
+    fitted, v = model(), 1.3
+    assert fitted.t_sense_ns(v) == pytest.approx(4.0 * v / 2 / i_sense(v), rel=0.01)
+
+
+def test_lvlup_term_at_both_ends_of_vddl():
+    fitted = model()
+    for vddm in (0.95, 1.0, 1.3, 1.8):
+        for vddl in (1.62, 1.98):
+            assert fitted.t_set_ns(vddm, vddl) == pytest.approx(t_set(vddm, vddl), rel=0.02)
+            assert fitted.t_lvlup_ns(vddm, vddl) == pytest.approx(t_reset(vddm, vddl), rel=0.02)
+    # the PMOS's current, from reset less set, at both ends and between them
+    for vddl in (1.62, 1.8, 1.98):
+        assert fitted.access["i_latch_p_ua"](vddl) == pytest.approx(i_latch_p(vddl), rel=1e-6)
+    assert fitted.access["i_set_ua"](1.3) == pytest.approx(i_set(1.3), rel=0.01)
+    # at 0.95 V the set is slower at 1.98 V, where the PMOS fights harder
+    assert fitted.t_set_ns(0.95, 1.98) > fitted.t_set_ns(0.95, 1.62)
+
+
+def test_latch_that_holds_fails():
+    fitted = model()
+    fitted.access["i_latch_p_ua"] = Line(1e4, 0.0)
+    with pytest.raises(ModelError, match="holds"):
+        fitted.t_lvlup_ns(0.95, 1.98)
+
+
+def test_latch_reset_before_set_fails():
+    latches = synthetic_latches()
+    latches[3]["t_reset_ns"], latches[3]["t_set_ns"] = latches[3]["t_set_ns"], latches[3]["t_reset_ns"]
+    with pytest.raises(ModelError, match="reset"):
+        fit_access(synthetic_blocks(), latches, LOADS)
+
+
+def test_latch_fit_needs_two_vddl():
+    with pytest.raises(ModelError):
+        fit_access(synthetic_blocks(), [p for p in synthetic_latches() if p["vddl"] == 1.62], LOADS)
+
+
+def test_turn_on_known_answer():
+    fitted, v = model(), 1.3
+    assert fitted.access["k_on"]() == pytest.approx(K_ON, rel=0.02)
+    assert fitted.t_edge_ns(v) == pytest.approx(70.0 * v / i_edge(v), rel=0.01)
+    stack = fitted.access["i_read_ua"]
+    expected = fitted.access["k_on"]() * fitted.t_edge_ns(v) * (0.5 - (1 - stack.vt / v) / (stack.a + 1))
+    assert fitted.t_on_ns(v) == pytest.approx(expected, rel=1e-9)
+    assert fitted.t_on_ns(v) == pytest.approx(known_terms(v, 1.8)["t_on"], rel=0.03)
+
+
+def test_turn_on_is_the_charge_lost_on_a_ramp():
+    # A gate ramp 0 to V in tau and a stack of I * ((g - vt) / (V - vt))**a: the charge
+    # behind full current from the ramp's middle, integrated by steps, over I
+    v, vt, a, tau, steps = 1.2, 0.6, 1.4, 2.0, 200000
+    charge = 0.0
+    for n in range(steps):
+        g = v * (n + 0.5) / steps
+        charge += tau / steps * (max(g - vt, 0.0) / (v - vt)) ** a
+    lost = tau - tau / 2 - charge          # after the ramp: (t - tau/2) - (t - tau + charge)
+    fitted = model()
+    fitted.access["i_read_ua"] = PowerLaw(1.0, vt, a)
+    fitted.access["k_on"] = Constant(1.0)
+    fitted.access["i_edge_ua"] = PowerLaw(fitted.access["c_wlr_ff"]() * v / tau, 0.0, 0.0)
+    assert fitted.t_edge_ns(v) == pytest.approx(tau)
+    assert fitted.t_on_ns(v) == pytest.approx(tau / 2 - charge, rel=1e-4)
+    assert fitted.t_on_ns(v) == pytest.approx(lost, rel=1e-4)
+
+
+def test_doubled_driver_delay_doubles_its_term():
+    rows = synthetic_blocks()
+    slow = synthetic_blocks()
+    for row in slow:
+        row["t_driver_ns"] *= 2
+        row["t_sense_ns"] *= 2
+    base = Model("tt", 1.8, fit_access(rows, synthetic_latches(), LOADS))
+    doubled = Model("tt", 1.8, fit_access(slow, synthetic_latches(), LOADS))
+    for v in (0.95, 1.3):
+        assert doubled.t_driver_ns(v) / base.t_driver_ns(v) == pytest.approx(2.0, rel=0.01)
+        assert doubled.t_sense_ns(v) / base.t_sense_ns(v) == pytest.approx(2.0, rel=0.01)
+        assert doubled.t_select_ns(v) == pytest.approx(base.t_select_ns(v), rel=1e-6)
+
+
 def test_access_is_the_sum_of_its_terms():
     fitted = model()
-    v, vddl = 1.62, 1.8
-    row = 0.05 + 0.3 * (v - 0.6) ** -1.5
-    bitline = (26.0 + 0.5 * v) * (v - 0.1 - 0.4 * v) / (60.0 * (v - 0.55) ** 1.3)
-    sense = 0.1 * (v - 0.65) ** -2.0
-    lvlup = vddl * 0.2 * (v - 0.7) ** -0.8
-    assert fitted.t_access_ns("fast", v, vddl) == pytest.approx(row + bitline + sense + lvlup, rel=0.02)
-
-
-def test_lvlup_scales_with_vddl():
-    fitted = model()
-    assert fitted.t_lvlup_ns(1.0, 1.98) / fitted.t_lvlup_ns(1.0, 1.62) == pytest.approx(1.98 / 1.62)
+    for v, vddl in ((1.3, 1.8), (1.0, 1.62), (1.8, 1.98)):
+        expected = sum(known_terms(v, vddl).values())
+        assert fitted.t_access_ns("fast", v, vddl) == pytest.approx(expected, rel=0.02)
+        assert fitted.t_access_ns("fast", v, vddl) == pytest.approx(
+            sum(fitted.terms_ns(v, vddl).values()), rel=1e-12)
 
 
 def test_slower_at_the_lower_supply():
@@ -248,7 +378,14 @@ def test_missing_block_value_fails():
     rows = synthetic_blocks()
     del rows[2]["t_sense_ns"]
     with pytest.raises(KeyError):
-        fit_access(rows, 1.8)
+        fit_access(rows, synthetic_latches(), LOADS)
+
+
+def test_negative_block_delay_fails():
+    rows = synthetic_blocks()
+    rows[1]["t_driver_ns"] = -0.1
+    with pytest.raises(ModelError):
+        fit_access(rows, synthetic_latches(), LOADS)
 
 
 def test_garbled_model_file_fails(tmp_path):

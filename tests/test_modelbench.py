@@ -3,15 +3,17 @@ import os
 
 import pytest
 
-from rawbit.modelbench import (CHAIN_TIMES, MISMATCH_VDDM, SAMPLES, BenchError, access_error,
-                               parse_chain, parse_mismatch)
+from rawbit.modelbench import (CHAIN_TIMES, LATCH_TIMES, LATCH_VDDL, MISMATCH_VDDM, SAMPLES,
+                               BenchError, C_OX_FF_PER_UM2, access_error, gate_ff, parse_chain,
+                               parse_latch, parse_mismatch)
 from rawbit.snm import lobe_squares
 
 
 
 # READ PATH TIMES
 # Times in ns of one supply point; a reads 1 and b reads 0
-CHAIN = {"tre": 1.00, "tvg": 1.30, "twl": 1.20, "tbla": 2.00, "tblb": 2.20,
+CHAIN = {"tre": 1.00, "tsel": 1.10, "tvg": 1.30, "twl": 1.20, "tvg90": 1.25, "tvg10": 1.35,
+         "twl10": 1.10, "twl90": 1.26, "tbla": 2.00, "tblb": 2.20,
          "tsqa": 2.10, "tsqb": 2.25, "tdoa": 2.50, "tdob": 2.40}
 
 
@@ -27,6 +29,7 @@ def chain_text(points):
 def swapped(times):
     """Column a's times given to column b and the reverse, and the VG and WLR edges swapped."""
     pairs = {"tbla": "tblb", "tsqa": "tsqb", "tdoa": "tdob", "tvg": "twl"}
+    # VG falls where WLR rises: its 90% crossing is WLR's 10%
     pairs.update({b: a for a, b in pairs.items()})
     return {pairs.get(name, name): value for name, value in times.items()}
 
@@ -40,6 +43,10 @@ def test_chain_known_terms():
     assert blocks[0]["vddm"] == 1.8 and blocks[0]["v_trip"] == 0.8
     # row: the later of VG and WLR; bit line from there to the later trip
     assert blocks[0]["t_row_ns"] == pytest.approx(0.30)
+    # select to RSEL, the driver from there; the edge is WLR's 10 to 90% over 0.8
+    assert blocks[0]["t_select_ns"] == pytest.approx(0.10)
+    assert blocks[0]["t_driver_ns"] == pytest.approx(0.20)
+    assert blocks[0]["t_edge_ns"] == pytest.approx(0.16 / 0.8)
     assert blocks[0]["t_bitline_chain_ns"] == pytest.approx(0.90)
     # sense and latch: the longer of the two columns' own stages
     assert blocks[0]["t_sense_ns"] == pytest.approx(0.10)
@@ -80,6 +87,54 @@ def test_chain_garbled_time_fails():
     text = chain_text([CHAIN]).replace("RESULT tsqa_0 2.100000e-09", "RESULT tsqa_0 nan")
     with pytest.raises(BenchError, match="tsqa_0"):
         parse_chain(text, STATIC[:1])
+
+
+def test_chain_edge_takes_the_slower_of_wlr_and_vg():
+    slow_vg = dict(CHAIN, tvg90=1.20, tvg10=1.50)
+    assert parse_chain(chain_text([slow_vg]), STATIC[:1])[0]["t_edge_ns"] == pytest.approx(0.30 / 0.8)
+
+
+# LEVEL-UP LATCH
+def latch_text(points):
+    lines = []
+    for k, rows in enumerate(points):
+        for j, times in enumerate(rows):
+            for name in LATCH_TIMES:
+                lines.append(f"RESULT {name}_{k}_{j} {times[name] * 1e-9:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+LATCH = {"tsqa": 3.0, "tdoa": 3.4, "tsqb": 3.1, "tdob": 3.8}
+
+
+def test_latch_known_set_and_reset():
+    other = {name: 2 * value for name, value in LATCH.items()}
+    points = parse_latch(latch_text([[LATCH, other]]), STATIC[:1])
+    assert [(p["vddm"], p["vddl"]) for p in points] == [(1.8, LATCH_VDDL[0]), (1.8, LATCH_VDDL[1])]
+    assert points[0]["t_set_ns"] == pytest.approx(0.4)
+    assert points[0]["t_reset_ns"] == pytest.approx(0.7)
+    assert points[1]["t_reset_ns"] == pytest.approx(1.4)
+
+
+def test_latch_missing_vddl_end_fails():
+    with pytest.raises(BenchError, match="_0_1"):
+        parse_latch(latch_text([[LATCH]]), STATIC[:1])
+
+
+# LOADS
+GATES = """.subckt rk_lvlup SQ1 SQ0 DO VDDL VSS
+XM3 LATCH LATCH_N VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1
+XM5 LATCH_N SQ1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.2 nf=2
+XM7 DO LATCH_N VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1
+.ends"""
+
+
+def test_gate_capacitance_known_answer():
+    # the gate is the third node: XM5's drain on LATCH_N is no gate
+    assert gate_ff(GATES, "LATCH_N") == pytest.approx((0.42 * 0.35 + 1.26 * 0.15) * C_OX_FF_PER_UM2)
+    assert gate_ff(GATES, "SQ1") == pytest.approx(3.2 * 0.15 * C_OX_FF_PER_UM2)
+    with pytest.raises(BenchError):
+        gate_ff(GATES, "DO")
 
 
 # CELL MISMATCH SAMPLES

@@ -138,9 +138,15 @@ error against the bench's own whole-array reads is 1.2% to 9.7% in the fast mode
 rewrite in the terms of its circuit is the next work (design notes).
 
 The model (rawbit/model.py) is fitted at each corner from block simulations that the
-model bench makes there: the read current through a real VG driver, the sense trip and
-the bit line's capacitance from the extracted slice, the row, sense and latch delays at
-six VDDM points, and 20 mismatch samples of the cell at four supplies. Its failure
+model bench makes there. Read access is the sum of its physical terms,
+t_row + t_on + C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup, each C V / I of its
+named driver: C from the netlist's loads (gate oxide of the driven devices, the drawn
+slice's extracted wire, the row wire estimates; the bit line's by AC on the extracted
+slice), I fitted at the corner as k (V - V_T)^a to that block's own delays at six VDDM
+points (the read path of one row, and the slice's sense and level-up latch at VDDL 1.62
+and 1.98 V); t_on is the charge the read stack loses on the WLR edge, from the stack's
+own V_T and exponent. The block decks also run at VDDM 1.3 V, which no fit sees. The
+failure part takes 20 mismatch samples of the cell at four supplies. Its failure
 estimate, extrapolated from those 20 samples, is not the figure the macro is judged by:
 it put the minimum read stack's low-mode tail at about 3.6e-4 a bit at ss_cold (finding
 M1 in doc/design_review.rst), where the transistors failed at 2.1 to 3.0 sigma. The
