@@ -88,6 +88,40 @@ class Constant:
         return cls(data["value"])
 
 
+class TurnOnShare:
+    """F = b * (1 - v_on / V): the read stack's mean share of its full current while its
+    gate drive ramps 0 to V; for I ~ (g - v_on)**a, b = 1 / (a + 1)."""
+
+    def __init__(self, b, v_on):
+        self.b, self.v_on = b, v_on
+
+    def __call__(self, volts):
+        return self.b * max(1 - self.v_on / volts, 0.0)
+
+    @classmethod
+    def fit(cls, volts, shares, steps=200):
+        points = checked_points(volts, shares, least=2)
+        if any(not 0 < f < 1 for _, f in points):
+            raise ModelError("a turn-on share is not between 0 and 1")
+        lowest = min(v for v, _ in points)
+        best = None
+        for step in range(steps):
+            v_on = (lowest - 0.01) * step / steps
+            xs = [1 - v_on / v for v, _ in points]
+            b = sum(x * f for x, (_, f) in zip(xs, points)) / sum(x * x for x in xs)
+            error = sum((b * x / f - 1) ** 2 for x, (_, f) in zip(xs, points))
+            if best is None or error < best[0]:
+                best = (error, b, v_on)
+        return cls(best[1], best[2])
+
+    def to_dict(self):
+        return {"law": "b*(1-v_on/V)", "b": self.b, "v_on": self.v_on}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(data["b"], data["v_on"])
+
+
 def checked_points(volts, values, least):
     if len(volts) != len(values):
         raise ModelError(f"{len(volts)} supplies but {len(values)} values")
@@ -164,10 +198,11 @@ class Model:
     # at this corner to that block's own simulation; fF * V / uA = ns.
 
     def t_select_ns(self, vddm):
-        """RE to RSEL: the read NOR charges C_SEL, the VG driver's and row inverter's gates;
-        I_select also carries the fanout's edge on read_bar ahead of it."""
+        """RE to RSEL: t_RE, the wait on RE's edge from the VDDL buffer, then the read NOR
+        charges C_SEL, the VG driver's and row inverter's gates; I_select also carries the
+        fanout's edge on read_bar ahead of it."""
         c_sel, i_sel = self.access["c_select_ff"](), self.access["i_select_ua"](vddm)
-        return c_sel * (vddm / 2) / i_sel
+        return self.access["t_re_ns"]() + c_sel * (vddm / 2) / i_sel
 
     def t_driver_ns(self, vddm):
         """RSEL to the later of WLR and VG: the WLR driver charges C_WLR, 16 cells' WLR gates
@@ -183,19 +218,17 @@ class Model:
         return self.access["c_wlr_ff"]() * vddm / self.access["i_edge_ua"](vddm)
 
     def t_on_ns(self, vddm):
-        """The read stack's turn-on behind the WLR and VG edge.
+        """The read stack's turn-on behind the WLR edge.
 
-        The stack's gate drive ramps 0 to VDDM in t_edge, and the stack carries
-        I_read * ((v - V_T) / (VDDM - V_T))**alpha once v passes its threshold V_T, with
-        V_T and alpha those of the fitted I_read law. Against full current from the
-        edge's middle, the bit line's charge falls behind by
-            t_on = k_on * t_edge * (1/2 - (1 - V_T / VDDM) / (alpha + 1))
+        WLR ramps 0 to VDDM in t_edge, and the stack carries, on average over the ramp,
+        the share F of its full current (measured against its gate drive in the static
+        deck, F = b (1 - v_on / VDDM)). Against full current from the edge's middle, the
+        bit line's charge falls behind by
+            t_on = k_on * t_edge * (1/2 - F)
         where k_on (1 for a true ramp) is fitted to the chain's bit-line times.
         """
-        stack = self.access["i_read_ua"]
-        v_t, alpha = stack.vt, stack.a
-        lag = 0.5 - (1 - v_t / vddm) / (alpha + 1)
-        return self.access["k_on"]() * self.t_edge_ns(vddm) * lag
+        share = self.access["f_on"](vddm)
+        return self.access["k_on"]() * self.t_edge_ns(vddm) * (0.5 - share)
 
     def c_bitline_ff(self, vddm):
         return self.access["c_bitline_ff"](vddm)
@@ -220,9 +253,11 @@ class Model:
 
     def t_set_ns(self, vddm, vddl):
         """SQ1 high: the set NMOS (gate at VDDM) pulls the latch node C_LATCH from VDDL to
-        VDDL / 2 against the latch PMOS (gate at 0, source at VDDL); DO rises."""
+        VDDL / 2 against k_fight of the VDDL PMOS current I_p (the latch PMOS's fight less
+        the DO inverter's pull-up, fitted); DO rises."""
         c_latch = self.access["c_latch_ff"]()
-        net = self.access["i_set_ua"](vddm) - self.access["i_latch_p_ua"](vddl)
+        net = (self.access["i_set_ua"](vddm)
+               - self.access["k_fight"]() * self.access["i_latch_p_ua"](vddl))
         if net <= 0:
             raise ModelError(f"VDDM {vddm:.3f} V, VDDL {vddl:.3f} V: the latch PMOS holds "
                              "against the set NMOS")
@@ -341,7 +376,8 @@ class Model:
 
 
 def law_from_dict(data):
-    laws = {"k*(V-vt)^a": PowerLaw, "y0+slope*V": Line, "c": Constant}
+    laws = {"k*(V-vt)^a": PowerLaw, "y0+slope*V": Line, "c": Constant,
+            "b*(1-v_on/V)": TurnOnShare}
     if data.get("law") not in laws:
         raise ModelError(f"unknown law {data.get('law')!r}")
     return laws[data["law"]].from_dict(data)
@@ -360,6 +396,42 @@ def fit_current(volts, c_ff, swing, delays_ns):
     return PowerLaw.fit(volts, [c_ff * swing(v) / t for v, t in zip(volts, delays_ns)])
 
 
+def fit_select(volts, c_ff, delays_ns, steps=60):
+    """t_select = t_RE + C_SEL * (V / 2) / I_select: the fanout waits on RE, whose edge comes
+    from a buffer on VDDL and does not scale with VDDM. t_RE >= 0 over a grid, the
+    current's law for each; least squares of the relative delay."""
+    if any(not (math.isfinite(t) and t > 0) for t in delays_ns):
+        raise ModelError("a block delay is not positive and finite")
+    best = None
+    for step in range(steps):
+        t_re = 0.98 * min(delays_ns) * step / steps
+        law = fit_current(volts, c_ff, lambda v: v / 2, [t - t_re for t in delays_ns])
+        error = sum(((t_re + c_ff * v / 2 / law(v)) / t - 1) ** 2 for v, t in zip(volts, delays_ns))
+        if best is None or error < best[0]:
+            best = (error, law, t_re)
+    return best[1], best[2]
+
+
+def fit_set(latches, c_latch, i_latch_p):
+    """The set NMOS's law and the share k_fight of the VDDL PMOS current that the set
+    direction sees, over a grid of k_fight: I_set = C * VDDL / (2 t_set) + k_fight * I_p."""
+    best = None
+    for step in range(41):
+        fight = -1.0 + step * 0.05
+        volts = [p["vddm"] for p in latches]
+        needs = [c_latch * (p["vddl"] / 2) / p["t_set_ns"] + fight * i_latch_p(p["vddl"])
+                 for p in latches]
+        if min(needs) <= 0:
+            continue
+        law = PowerLaw.fit(volts, needs)
+        error = sum(math.log(law(v) / y) ** 2 for v, y in zip(volts, needs))
+        if best is None or error < best[0]:
+            best = (error, law, fight)
+    if best is None:
+        raise ModelError("no set current fits the latch's points")
+    return best[1], best[2]
+
+
 def fit_access(blocks, latches, loads):
     """blocks: per VDDM point, the block figures of the bench (see rawbit.modelbench);
     latches: per VDDM and VDDL, the level-up deck's set and reset times;
@@ -367,30 +439,33 @@ def fit_access(blocks, latches, loads):
     volts = [row["vddm"] for row in blocks]
     column = lambda name: [row[name] for row in blocks]
     half = lambda v: v / 2
-    # the latch: reset less set is the PMOS alone charging C_LATCH to VDDL / 2; the set
-    # NMOS carries the net current of the set direction and the PMOS's
+    # the latch: reset less set is the PMOS alone charging C_LATCH to VDDL / 2
     c_latch = loads["c_latch_ff"]
-    pmos, set_currents = [], []
+    pmos = []
     for point in latches:
         vddl, t_set, t_reset = point["vddl"], point["t_set_ns"], point["t_reset_ns"]
         if not (math.isfinite(t_set) and math.isfinite(t_reset) and 0 < t_set < t_reset):
             raise ModelError(f"latch at VDDM {point['vddm']} V, VDDL {vddl} V: set {t_set} ns, "
                              f"reset {t_reset} ns")
-        i_p = c_latch * (vddl / 2) / (t_reset - t_set)
-        pmos.append({"vddl": vddl, "i": i_p})
-        set_currents.append({"vddm": point["vddm"], "i": c_latch * (vddl / 2) / t_set + i_p})
+        pmos.append({"vddl": vddl, "i": c_latch * (vddl / 2) / (t_reset - t_set)})
+    i_latch_p = Line.fit([p["vddl"] for p in pmos], [p["i"] for p in pmos])
+    i_set, fight = fit_set(latches, c_latch, i_latch_p)
     access = {name: Constant(loads[name])
               for name in ("c_select_ff", "c_wlr_ff", "c_sq_ff", "c_latch_ff")}
+    i_select, t_re = fit_select(volts, loads["c_select_ff"], column("t_select_ns"))
     access.update({
-        "i_select_ua": fit_current(volts, loads["c_select_ff"], half, column("t_select_ns")),
+        "t_re_ns": Constant(t_re),
+        "i_select_ua": i_select,
         "i_row_ua": fit_current(volts, loads["c_wlr_ff"], half, column("t_driver_ns")),
         "i_edge_ua": fit_current(volts, loads["c_wlr_ff"], lambda v: v, column("t_edge_ns")),
         "c_bitline_ff": Line.fit(volts, column("c_bitline_ff")),
         "v_trip": Line.fit(volts, column("v_trip")),
         "i_read_ua": PowerLaw.fit(volts, column("i_read_ua")),
+        "f_on": TurnOnShare.fit(volts, column("f_on")),
         "i_sense_ua": fit_current(volts, loads["c_sq_ff"], half, column("t_sense_ns")),
-        "i_set_ua": PowerLaw.fit([p["vddm"] for p in set_currents], [p["i"] for p in set_currents]),
-        "i_latch_p_ua": Line.fit([p["vddl"] for p in pmos], [p["i"] for p in pmos]),
+        "i_set_ua": i_set,
+        "i_latch_p_ua": i_latch_p,
+        "k_fight": Constant(fight),
         "k_on": Constant(1.0),
     })
     # k_on: least squares of the turn-on against the chain's bit-line time less C dV / I,

@@ -195,8 +195,11 @@ def static_deck(env):
     lines = deck_head("model blocks: read stack with its VG driver, sense trip, bit-line C", env)
     # Every bit line follows frac x VDDM, a ramp slow enough to read as DC (the stacks'
     # currents and the sense inverter's transfer) while the cells keep their .ic states.
+    # A further cell a supply reads its bit line held at VDDM while its WLR follows
+    # gate x VDDM from 0 to 1: the stack's current against its gate drive (turn-on).
     lines += [f"vddl vddl 0 {env['vdd']}",
-              f"vfrac frac 0 dc {AC_BIAS} PWL(0 1 {RAMP_START} 1 {RAMP_START + RAMP} {RAMP_LOW})", ""]
+              f"vfrac frac 0 dc {AC_BIAS} PWL(0 1 {RAMP_START} 1 {RAMP_START + RAMP} {RAMP_LOW})",
+              f"vgate gate 0 dc 1 PWL(0 0 {RAMP_START} 0 {RAMP_START + RAMP} 1)", ""]
     ics = []
     nodeset = []
     for k, vddm in enumerate(SUPPLIES):
@@ -217,7 +220,13 @@ def static_deck(env):
                   f" vddm_{k} qs_{k} dt_{k} df_{k} vddm_{k} vddl 0 rk_slice",
                   f"xdl_{k} do_{k} 0 0 vddl vddl ndl_{k} sky130_fd_sc_hd__buf_1",
                   f"vcc_{k} bl_{k} qc_{k} dc 0 ac 1",
-                  f"xc_{k} 0 0 0 0 vddm_{k} qc_{k} vddm_{k} vddm_{k} 0 rk_cell", ""]
+                  f"xc_{k} 0 0 0 0 vddm_{k} qc_{k} vddm_{k} vddm_{k} 0 rk_cell",
+                  "* the turn-on cell, with a VG driver of its own",
+                  f"egate_{k} wg_{k} 0 gate 0 {vddm}",
+                  f"xvo_{k} vddm_{k} vgo_{k} vddm_{k} 0 rk_row_vgdrv",
+                  f"vmo_{k} vddm_{k} qo_{k} 0",
+                  f"xo_{k} 0 wg_{k} 0 0 vddm_{k} qo_{k} vgo_{k} vddm_{k} 0 rk_cell", ""]
+        ics += [f"v(xo_{k}.t)={vddm}", f"v(xo_{k}.f)=0"]
         nodeset += [f"v(xc_{k}.t)={vddm}", f"v(xc_{k}.f)=0"]
     for index in range(0, len(ics), 8):
         lines.append(".ic " + " ".join(ics[index:index + 8]))
@@ -226,7 +235,9 @@ def static_deck(env):
     currents = " ".join(f"i(vm_{k})" for k in range(len(SUPPLIES)))
     senses = " ".join(f"v(xsl_{k}.sq1)" for k in range(len(SUPPLIES)))
     probes = " ".join(f"i(vac_{k}) i(vcc_{k})" for k in range(len(SUPPLIES)))
-    lines += [f".save v(frac) {currents} {senses} {probes}", "", ".control", "set num_threads=1",
+    turn_on = " ".join(f"i(vmo_{k})" for k in range(len(SUPPLIES)))
+    lines += [f".save v(frac) v(gate) {currents} {senses} {probes} {turn_on}", "", ".control",
+              "set num_threads=1",
               "ac lin 1 100meg 100meg"]
     for k in range(len(SUPPLIES)):
         lines += [f"let cs_{k} = abs(imag(i(vac_{k}))) / (2 * pi * 1e8)",
@@ -234,6 +245,7 @@ def static_deck(env):
                   f"echo RESULT cslice_{k} $&cs_{k}", f"echo RESULT ccell_{k} $&cc_{k}"]
     lines += [f"tran 0.5n {RAMP_START + RAMP} 0 1n",
               f"wrdata static_ramp.txt v(frac) {currents} {senses}",
+              f"wrdata static_gate.txt v(gate) {turn_on}",
               "rusage", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -249,6 +261,8 @@ def parse_static(folder, text, slice_cells=4):
     ramp = read_columns(os.path.join(folder, "static_ramp.txt"), 1 + 2 * count, least=50)
     ramp = [row for row in ramp if row[0] >= RAMP_START]
     fractions = [row[1] for row in ramp]
+    gate = read_columns(os.path.join(folder, "static_gate.txt"), 1 + count, least=50)
+    gate = [row for row in gate if row[0] >= RAMP_START]
     points = []
     for k, vddm in enumerate(SUPPLIES):
         sq1 = [row[2 + count + k] for row in ramp]
@@ -270,9 +284,23 @@ def parse_static(folder, text, slice_cells=4):
         c_cell = values[f"ccell_{k}"] * 1e15
         rest = (COLUMNS - slice_cells) * c_cell + quad_wire_ff()
         points.append({"vddm": vddm, "v_trip": v_trip, "i_read_ua": i_read * 1e6,
+                       "f_on": turn_on_share([row[1] for row in gate], [row[2 + k] for row in gate], vddm),
                        "c_slice_ff": c_slice, "c_cell_ff": c_cell,
                        "c_bitline_ff": c_slice + rest, "c_rest_ff": rest})
     return points
+
+
+def turn_on_share(drive, currents, vddm):
+    """The mean of I(g) / I(1) over a gate drive g that ramps 0 to 1: the share of full
+    current that the stack carries on average while its WLR ramps."""
+    pairs = sorted(zip(drive, currents))
+    if len(pairs) < 10 or pairs[0][0] > 0.01 or pairs[-1][0] < 0.99:
+        raise BenchError(f"static: the turn-on ramp at {vddm} V does not span 0 to 1")
+    full = pairs[-1][1]
+    if not full > 0:
+        raise BenchError(f"static: no read current at full WLR at {vddm} V")
+    area = sum((g1 - g0) * (i0 + i1) / 2 for (g0, i0), (g1, i1) in zip(pairs, pairs[1:]))
+    return area / (pairs[-1][0] - pairs[0][0]) / full
 
 
 def chain_deck(env, static, names):
@@ -348,8 +376,12 @@ def chain_deck(env, static, names):
         lines.append(".ic " + " ".join(ics[index:index + 6]))
     for index in range(0, len(saves), 10):
         lines.append(".save " + " ".join(saves[index:index + 10]))
-    # TMAX 50 ps: at 0.5 ns the sense and DO edges were crossed in one or two steps
-    lines += ["", ".control", "set num_threads=1", "tran 10p 150n 0 50p"] + meas_lines
+    # TMAX 50 ps: at 0.5 ns the sense and DO edges were crossed in one or two steps. The
+    # run ends well after the slowest point's bit line would reach 0 at its static
+    # current: 8 times that, and 10 ns for the row, sense and latch
+    slowest = max(point["c_bitline_ff"] * point["vddm"] / point["i_read_ua"] for point in static)
+    stop = 2.1 + 8 * slowest + 10
+    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 50p"] + meas_lines
     for k in range(len(static)):
         for name in CHAIN_TIMES:
             lines.append(f"echo RESULT {name}_{k} $&{name}_{k}")
@@ -384,30 +416,35 @@ def parse_chain(text, static):
 
 def latch_deck(env, blocks, names):
     """Level-up latch per VDDM and per VDDL end: the slice's own sense and rk_lvlup, with
-    its wires, read by a bit line that falls from VDDM to 0 at the mean rate of the read
-    path's bit line from VDDM to the trip."""
+    its wires, read by a plain cell through a VG driver onto the rest of the bit line, so
+    that SQ has the read path's edge."""
     lines = deck_head("model blocks: the slice's sense and level-up latch at both ends of VDDL", env)
     ics, meas_lines, tags = [], [], []
-    start_ns = 1.0
     longest = 0.0
     for k, point in enumerate(blocks):
         vddm = point["vddm"]
-        fall_ns = point["t_bitline_chain_ns"] * vddm / (vddm - point["v_trip"])
-        longest = max(longest, fall_ns)
-        lines += [f"* VDDM {vddm} V, bit line falling in {fall_ns:.3f} ns",
-                  f"vddm_{k} vddm_{k} 0 {vddm}",
-                  f"vfall_{k} fall_{k} 0 PWL(0 {vddm} {start_ns}n {vddm} {start_ns + fall_ns:.4f}n 0)"]
+        longest = max(longest, point["t_bitline_chain_ns"])
+        rest = point["c_rest_ff"] - point["c_cell_ff"]
+        lines += [f"* VDDM {vddm} V", f"vddm_{k} vddm_{k} 0 {vddm}",
+                  f"vwlr_{k} wlr_{k} 0 PWL(0 0 1n 0 1.05n {vddm})",
+                  f"xvg_{k} vddm_{k} vg_{k} vddm_{k} 0 rk_row_vgdrv"]
         for j, vddl in enumerate(LATCH_VDDL):
             tag = f"{k}_{j}"
             idle = f"0 0 0 0 0 0 0 0 vddm_{k} vddm_{k} vddm_{k} vddm_{k} vddl_{tag} 0 0"
-            lines += [f"vddl_{tag} vddl_{tag} 0 {vddl}",
-                      "* a reads 1: QF falls, SQ1 sets the latch, DO rises; b reads 0",
-                      f"xsa_{tag} {idle} doa_{tag} vddm_{k} fall_{k} dta_{tag} dfa_{tag}"
-                      f" vddm_{k} vddl_{tag} 0 rk_slice",
-                      f"xda_{tag} doa_{tag} 0 0 vddl_{tag} vddl_{tag} nda_{tag} sky130_fd_sc_hd__buf_1",
-                      f"xsb_{tag} {idle} dob_{tag} fall_{k} vddm_{k} dtb_{tag} dfb_{tag}"
-                      f" vddm_{k} vddl_{tag} 0 rk_slice",
-                      f"xdb_{tag} dob_{tag} 0 0 vddl_{tag} vddl_{tag} ndb_{tag} sky130_fd_sc_hd__buf_1"]
+            lines += [f"vddl_{tag} vddl_{tag} 0 {vddl}"]
+            # a reads 1: QF falls, SQ1 sets the latch, DO rises; b reads 0: QT falls
+            for side, one in (("a", True), ("b", False)):
+                lines += [f"xs{side}_{tag} {idle} do{side}_{tag} qt{side}_{tag} qf{side}_{tag}"
+                          f" dt{side}_{tag} df{side}_{tag} vddm_{k} vddl_{tag} 0 rk_slice",
+                          f"xc{side}_{tag} 0 wlr_{k} 0 0 qt{side}_{tag} qf{side}_{tag} vg_{k}"
+                          f" vddm_{k} 0 rk_cell",
+                          f"crt{side}_{tag} qt{side}_{tag} 0 {rest:.4g}f",
+                          f"crf{side}_{tag} qf{side}_{tag} 0 {rest:.4g}f",
+                          f"xd{side}_{tag} do{side}_{tag} 0 0 vddl_{tag} vddl_{tag} nd{side}_{tag}"
+                          f" sky130_fd_sc_hd__buf_1"]
+                ics += [f"v(qt{side}_{tag})={vddm}", f"v(qf{side}_{tag})={vddm}",
+                        f"v(xc{side}_{tag}.t)={vddm if one else 0}",
+                        f"v(xc{side}_{tag}.f)={0 if one else vddm}"]
             ics += [f"v(xsa_{tag}.{names['latch_n']})={vddl}", f"v(xsa_{tag}.{names['latch']})=0",
                     f"v(xsb_{tag}.{names['latch_n']})=0", f"v(xsb_{tag}.{names['latch']})={vddl}"]
             meas_lines += [f"meas tran tsqa_{tag} when v(xsa_{tag}.sq1)={vddm / 2} rise=1",
@@ -416,13 +453,14 @@ def latch_deck(env, blocks, names):
                            f"meas tran tdob_{tag} when v(dob_{tag})={vddl / 2} fall=1"]
             tags.append(tag)
         lines.append("")
+    start_ns = 1.0
     for index in range(0, len(ics), 8):
         lines.append(".ic " + " ".join(ics[index:index + 8]))
     saves = [f"v(xsa_{tag}.sq1) v(doa_{tag}) v(xsb_{tag}.sq0) v(dob_{tag})" for tag in tags]
     for index in range(0, len(saves), 4):
         lines.append(".save " + " ".join(saves[index:index + 4]))
     stop = start_ns + longest + 20
-    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.1f}n 0 20p"] + meas_lines
+    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 50p"] + meas_lines
     for tag in tags:
         for name in LATCH_TIMES:
             lines.append(f"echo RESULT {name}_{tag} $&{name}_{tag}")

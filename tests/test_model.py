@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from rawbit.model import (Constant, Line, Model, ModelError, PowerLaw,
+from rawbit.model import (Constant, Line, TurnOnShare, Model, ModelError, PowerLaw,
                           fit_access, fit_failure, log10_tail, mean_and_sigma, tail)
 from rawbit.modelbench import BenchError, crossing, read_columns, results
 
@@ -16,8 +16,15 @@ LOADS = {"c_select_ff": 40.0, "c_wlr_ff": 70.0, "c_sq_ff": 4.0, "c_latch_ff": 4.
 K_ON = 1.2
 
 
+T_RE = 0.05
+
+
 def i_select(v):
     return 300.0 * (v - 0.5) ** 1.4
+
+
+def t_select(v):
+    return T_RE + LOADS["c_select_ff"] * v / 2 / i_select(v)
 
 
 def i_row(v):
@@ -56,7 +63,7 @@ def known_terms(v, vddl):
     """Each term worked by hand from the known drivers."""
     edge = LOADS["c_wlr_ff"] * v / i_edge(v)
     bitline = (26.0 + 0.5 * v) * (v - (0.1 + 0.4 * v)) / i_read(v)
-    return {"t_row": LOADS["c_select_ff"] * v / 2 / i_select(v) + LOADS["c_wlr_ff"] * v / 2 / i_row(v),
+    return {"t_row": t_select(v) + LOADS["c_wlr_ff"] * v / 2 / i_row(v),
             "t_on": K_ON * edge * (0.5 - (1 - 0.55 / v) / (1.3 + 1)),
             "t_bitline": bitline,
             "t_sense": LOADS["c_sq_ff"] * v / 2 / i_sense(v),
@@ -69,12 +76,13 @@ def synthetic_blocks(vddl=1.8, volts=VOLTS):
     for v in volts:
         terms = known_terms(v, vddl)
         rows.append({"vddm": v,
-                     "t_select_ns": LOADS["c_select_ff"] * v / 2 / i_select(v),
+                     "t_select_ns": t_select(v),
                      "t_driver_ns": LOADS["c_wlr_ff"] * v / 2 / i_row(v),
                      "t_edge_ns": LOADS["c_wlr_ff"] * v / i_edge(v),
                      "c_bitline_ff": 26.0 + 0.5 * v,
                      "v_trip": 0.1 + 0.4 * v,
                      "i_read_ua": i_read(v),
+                     "f_on": (1 - 0.55 / v) / (1.3 + 1),
                      "t_bitline_chain_ns": terms["t_on"] + terms["t_bitline"],
                      "t_sense_ns": terms["t_sense"],
                      "t_chain_ns": sum(terms.values())})
@@ -134,7 +142,8 @@ def test_line_recovers_slope_and_sign():
 # 1.3 V is none of the fitted supplies
 def test_row_term_known_answer():
     fitted, v = model(), 1.3
-    assert fitted.t_select_ns(v) == pytest.approx(40.0 * v / 2 / i_select(v), rel=0.01)
+    assert fitted.t_select_ns(v) == pytest.approx(t_select(v), rel=0.01)
+    assert fitted.access["t_re_ns"]() == pytest.approx(T_RE, abs=0.005)
     assert fitted.t_driver_ns(v) == pytest.approx(70.0 * v / 2 / i_row(v), rel=0.01)
     assert fitted.t_row_ns(v) == pytest.approx(known_terms(v, 1.8)["t_row"], rel=0.01)
     # the fitted current is the driver's, C taken from the loads
@@ -161,8 +170,21 @@ def test_lvlup_term_at_both_ends_of_vddl():
     for vddl in (1.62, 1.8, 1.98):
         assert fitted.access["i_latch_p_ua"](vddl) == pytest.approx(i_latch_p(vddl), rel=1e-6)
     assert fitted.access["i_set_ua"](1.3) == pytest.approx(i_set(1.3), rel=0.01)
+    # these points' set fights the whole PMOS current
+    assert fitted.access["k_fight"]() == pytest.approx(1.0, abs=0.05)
     # at 0.95 V the set is slower at 1.98 V, where the PMOS fights harder
     assert fitted.t_set_ns(0.95, 1.98) > fitted.t_set_ns(0.95, 1.62)
+
+
+def test_latch_without_a_fight_is_found():
+    # a set that the PMOS does not fight: k_fight 0, the set NMOS's current as drawn
+    latches = synthetic_latches()
+    for point in latches:
+        point["t_set_ns"] = LOADS["c_latch_ff"] * point["vddl"] / 2 / i_set(point["vddm"])
+        point["t_reset_ns"] = point["t_set_ns"] + LOADS["c_latch_ff"] * point["vddl"] / 2 / i_latch_p(point["vddl"])
+    fitted = Model("tt", 1.8, fit_access(synthetic_blocks(), latches, LOADS))
+    assert fitted.access["k_fight"]() == pytest.approx(0.0, abs=0.05)
+    assert fitted.t_set_ns(1.3, 1.8) == pytest.approx(LOADS["c_latch_ff"] * 0.9 / i_set(1.3), rel=0.02)
 
 
 def test_latch_that_holds_fails():
@@ -188,8 +210,10 @@ def test_turn_on_known_answer():
     fitted, v = model(), 1.3
     assert fitted.access["k_on"]() == pytest.approx(K_ON, rel=0.02)
     assert fitted.t_edge_ns(v) == pytest.approx(70.0 * v / i_edge(v), rel=0.01)
-    stack = fitted.access["i_read_ua"]
-    expected = fitted.access["k_on"]() * fitted.t_edge_ns(v) * (0.5 - (1 - stack.vt / v) / (stack.a + 1))
+    share = fitted.access["f_on"]
+    assert share.v_on == pytest.approx(0.55, abs=0.01)
+    assert share.b == pytest.approx(1 / 2.3, rel=0.01)
+    expected = fitted.access["k_on"]() * fitted.t_edge_ns(v) * (0.5 - share(v))
     assert fitted.t_on_ns(v) == pytest.approx(expected, rel=1e-9)
     assert fitted.t_on_ns(v) == pytest.approx(known_terms(v, 1.8)["t_on"], rel=0.03)
 
@@ -204,11 +228,10 @@ def test_turn_on_is_the_charge_lost_on_a_ramp():
         charge += tau / steps * (max(g - vt, 0.0) / (v - vt)) ** a
     lost = tau - tau / 2 - charge          # after the ramp: (t - tau/2) - (t - tau + charge)
     fitted = model()
-    fitted.access["i_read_ua"] = PowerLaw(1.0, vt, a)
+    fitted.access["f_on"] = TurnOnShare(1 / (a + 1), vt)
     fitted.access["k_on"] = Constant(1.0)
     fitted.access["i_edge_ua"] = PowerLaw(fitted.access["c_wlr_ff"]() * v / tau, 0.0, 0.0)
     assert fitted.t_edge_ns(v) == pytest.approx(tau)
-    assert fitted.t_on_ns(v) == pytest.approx(tau / 2 - charge, rel=1e-4)
     assert fitted.t_on_ns(v) == pytest.approx(lost, rel=1e-4)
 
 

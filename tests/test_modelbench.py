@@ -5,7 +5,7 @@ import pytest
 
 from rawbit.modelbench import (CHAIN_TIMES, LATCH_TIMES, LATCH_VDDL, MISMATCH_VDDM, SAMPLES,
                                BenchError, C_OX_FF_PER_UM2, access_error, gate_ff, parse_chain,
-                               parse_latch, parse_mismatch)
+                               parse_latch, parse_mismatch, turn_on_share)
 from rawbit.snm import lobe_squares
 
 
@@ -119,6 +119,18 @@ def test_latch_known_set_and_reset():
 def test_latch_missing_vddl_end_fails():
     with pytest.raises(BenchError, match="_0_1"):
         parse_latch(latch_text([[LATCH]]), STATIC[:1])
+
+
+# TURN-ON
+def test_turn_on_share_known_answer():
+    # I ~ (g - 0.4)**2 for g > 0.4 on a 0 to 1 ramp: mean share (0.6)**3 / 3 / 0.36 = 0.2
+    drive = [index / 1000 for index in range(1001)]
+    currents = [max(g - 0.4, 0.0) ** 2 * 5e-5 for g in drive]
+    assert turn_on_share(drive, currents, 1.0) == pytest.approx(0.2, rel=1e-4)
+    # in either order, and a ramp that stops short fails
+    assert turn_on_share(drive[::-1], currents[::-1], 1.0) == pytest.approx(0.2, rel=1e-4)
+    with pytest.raises(BenchError):
+        turn_on_share(drive[:900], currents[:900], 1.0)
 
 
 # LOADS

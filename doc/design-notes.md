@@ -598,6 +598,95 @@ written 0, so part of the count is the cell's own hold and write at that spread.
 Runs: build/tails of a clone of commit f8e6702, schematic leaves (read: extracted
 slice's bit line and kit buffers), seeds fixed by the rows.
 
+## Model: read access as C V / I terms (issue 16 part 3, first cut)
+Read access is now t_row + t_on + C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup in
+rawbit/model.py, each term C V / I of a named driver, C from the netlist's loads and I
+fitted at the corner as k (V - V_T)^a to that block's delays (rawbit/modelbench.py).
+t_on is the charge that the read stack loses while WLR ramps, k_on t_edge (1/2 - F),
+with t_edge from the measured WLR and VG edges and F the stack's mean share of its full
+current over the ramp, measured in the static deck. The block decks also run at VDDM
+1.3 V, which no fit sees. Runs: `signoff sim signoff/slice.toml model_fit` at tt and
+ss_cold on model-terms (extracted slice). Against the chain of its own blocks the model
+is within -1.3 to +2.6% at tt and -2.2 to +3.9% at ss_cold at the fitted supplies, and
++2.5% and +4.5% at 1.3 V. The failures met on the way are below.
+
+## Model: the level-up latch without the slice's wires
+The first latch deck drove the xschem rk_sense and rk_lvlup, and C_LATCH was the gate
+oxide on LATCH_N (4.4 fF). At tt, VDDM 1.8 V, the deck's latch took 0.30 ns against the
+read path's 0.46 ns in the extracted slice. Cause: the drawn slice carries about 3.8 fF
+of extracted wire on LATCH_N (to VSS, VDDL, LATCH, SQ0 and DO), as much again as the
+gates. Fix: the latch deck reads the configuration's own rk_slice, and C_LATCH and C_SQ
+add the slice's extracted wire on their nets (8.1 and 6.4 fF).
+
+## Model: the latch deck's linear bit line
+The slice's latch deck first took its bit line down as a linear ramp, at the mean rate of
+the read path's bit line. At ss_cold, VDDM 0.95 V, its latch took 1.6 ns against the
+read path's 2.17 ns. Cause: the trip there is 0.22 V, where the read stack is in its
+linear region and the bit line slows, so the sense output rises slowly and the set NMOS
+(threshold near 0.8 V at ss_cold) turns on late; a ramp reaches the trip too fast.
+Fix: a plain cell with a VG driver reads each slice onto the rest of the bit line, as in
+the read path; the deck then gives 2.13 ns.
+
+## Model: one law for both directions of the latch
+The first latch law was a net current, set NMOS against latch PMOS, fitted to the slower
+of the two directions. The slower direction is the reset, and it gets faster at the
+higher VDDL (tt, 0.95 V: 0.74 ns at 1.62 V, 0.64 ns at 1.98 V), while the set gets
+slower (0.39, 0.40 ns): the fit drove the PMOS's share to zero. Cause: after the fight
+on LATCH, the reset waits for the latch PMOS alone to charge LATCH_N. Fix: the deck
+keeps both directions; reset less set gives the PMOS's current C VDDL / 2 / (t_reset -
+t_set) at each point, a line in VDDL, and the set's law is fitted with k_fight, the
+share of that current that the set direction sees. A full fight (k_fight 1) then missed
+the set at ss_cold, 0.95 V, by 22%: the set is 7% slower at VDDL 1.98 than at 1.62 V,
+where C VDDL / 2 grows by 22%, so the set direction gains from VDDL (the DO inverter's
+PMOS) more than the fight costs it. k_fight came out -0.2 at tt and -0.1 at ss_cold.
+
+## Model: one current law for the row path
+On the CI's block points (38dbf00), one law k (V - V_T)^a for RE to the later of WLR and
+VG missed the row delay by up to 9.8% at sf_cold, with errors of both signs. Cause: the
+row path is two drivers, the read NOR behind the fanout and the WLR driver behind the
+row inverter, with their own thresholds, and RE's edge comes from a buffer on VDDL.
+Fix: the chain measures RSEL, and t_row is t_select (t_RE, then C_SEL, the VG driver's
+and row inverter's gates) plus t_driver (C_WLR, 16 cells' WLR gates and the row wire).
+Without t_RE, t_select missed the 1.3 V check by 13.3% at ss_cold; with it, 4.9%. t_RE
+is one fitted constant a corner (0.155 ns at tt, 0.178 ns at ss_cold), not yet measured
+on its own.
+
+## Model: the turn-on from the read current's threshold
+The first t_on took the stack's threshold and exponent from the fitted I_read law
+(0.80 V and 1.58 at ss_cold), a ramp giving t_edge (1/2 - (1 - V_T / VDDM) / (a + 1)).
+It followed the chain's turn-on at 0.95 to 1.1 V (k_on 1.12) but gave 0.181 against
+0.105 ns at the 1.3 V check and 0.085 against 0.053 ns at 1.62 V. The static deck now
+measures F, the stack's share of its current over a WLR ramp with the bit line at VDDM
+(F = b (1 - v_on / VDDM); tt: b 0.45, v_on 0.66 V; ss_cold: 0.44, 0.70 V). This did not
+remove the excess (0.177 against 0.105 ns at 1.3 V, ss_cold) and k_on rose to 1.31:
+the cause is not the stack's law but the edge, which is not a ramp (a slow start behind
+the row inverter and a slow tail), so 10 to 90% over 0.8 overstates it at the higher
+supplies. Open; t_on is 2 to 7% of the access.
+
+## Model: the chain's edges at TMAX 0.5 ns
+The CI's block points show latch delays that jump between supplies (ff_hot: 0.719,
+0.720, 0.447 ns at 0.95, 1.02, 1.1 V): at TMAX 0.5 ns the sense and DO edges are crossed
+in one or two steps, as in the access benches (above). Fix: the chain and latch decks
+run at TMAX 50 ps. The chain, run to a fixed 150 ns, then took 260 s at ss_cold and the
+bench ran past its 6 minutes; it now ends 10 ns after 8 times the slowest point's static
+bit-line time (44 ns at ss_cold): the bench took 213 s at ss_cold and 130 s at tt, at
+3.1 GB (2.6 GB before: the seventh supply and the latch deck).
+
+## Model: agreement with the whole array, first cut
+Against the whole-array reads of the model bench (clean-clone CI of 38dbf00, the
+model/*/model.json of that run), model_fit on model-terms gives, signed: tt fast
+1.116 against 1.158 ns (-3.6%), tt low (VDDM 1.0 V, no fitted point) 4.512 against
+4.924 ns (-8.4%), ss_cold fast 1.794 against 1.631 ns (+10.0%), ss_cold low 13.27
+against 13.43 ns (-1.2%). The model is within 4% of its own chain there, so the gap is
+between the block decks and the whole array (ss_cold, 1.62 V: chain 1.726 ns, array
+1.631 ns; tt, 1.02 V: chain 4.15 ns, while the array reads 4.92 ns at 1.0 V). The
+array's slowest read is word 5, a quad row, at every corner but ff_hot, so the drawn
+rows do not explain it; the chain now carries read_bar's 20 fF, and its RE buffer, DO
+load and wire estimates are the array's. One candidate is the array decks' TMAX of
+0.5 ns, which read 3.6% (low) and 6.7% (fast) slow against 50 ps in an earlier run
+(Benches: read-data edges resolved by one or two time points); this is not checked on
+the present circuit, which needs whole-array runs. Open.
+
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
 The machine was shut down while that work's hand-in was checked, and none of the commits
