@@ -376,12 +376,11 @@ def chain_deck(env, static, names):
         lines.append(".ic " + " ".join(ics[index:index + 6]))
     for index in range(0, len(saves), 10):
         lines.append(".save " + " ".join(saves[index:index + 10]))
-    # TMAX 50 ps: at 0.5 ns the sense and DO edges were crossed in one or two steps. The
-    # run ends well after the slowest point's bit line would reach 0 at its static
+    # The run ends well after the slowest point's bit line would reach 0 at its static
     # current: 8 times that, and 10 ns for the row, sense and latch
     slowest = max(point["c_bitline_ff"] * point["vddm"] / point["i_read_ua"] for point in static)
     stop = 2.1 + 8 * slowest + 10
-    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 50p"] + meas_lines
+    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 {tmax_ps(stop)}p"] + meas_lines
     for k in range(len(static)):
         for name in CHAIN_TIMES:
             lines.append(f"echo RESULT {name}_{k} $&{name}_{k}")
@@ -412,6 +411,12 @@ def parse_chain(text, static):
                            t_sense_ns=sense, t_lvlup_ns=lvlup, t_bitline_chain_ns=bitline,
                            t_chain_ns=chain_total))
     return blocks
+
+
+def tmax_ps(stop_ns):
+    """TMAX 50 ps (at 0.5 ns the sense and DO edges were crossed in one or two steps), or a
+    thousandth of a run that a far slower read path makes long (the VG driver fault)."""
+    return max(50, round(stop_ns))
 
 
 def latch_deck(env, blocks, names):
@@ -460,7 +465,7 @@ def latch_deck(env, blocks, names):
     for index in range(0, len(saves), 4):
         lines.append(".save " + " ".join(saves[index:index + 4]))
     stop = start_ns + longest + 20
-    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 50p"] + meas_lines
+    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop:.1f}n 0 {tmax_ps(stop)}p"] + meas_lines
     for tag in tags:
         for name in LATCH_TIMES:
             lines.append(f"echo RESULT {name}_{tag} $&{name}_{tag}")

@@ -5,7 +5,7 @@ import pytest
 
 from rawbit.modelbench import (CHAIN_TIMES, LATCH_TIMES, LATCH_VDDL, MISMATCH_VDDM, SAMPLES,
                                BenchError, C_OX_FF_PER_UM2, access_error, gate_ff, parse_chain,
-                               parse_latch, parse_mismatch, turn_on_share)
+                               parse_latch, parse_mismatch, tmax_ps, turn_on_share)
 from rawbit.snm import lobe_squares
 
 
@@ -119,6 +119,11 @@ def test_latch_known_set_and_reset():
 def test_latch_missing_vddl_end_fails():
     with pytest.raises(BenchError, match="_0_1"):
         parse_latch(latch_text([[LATCH]]), STATIC[:1])
+
+
+def test_tmax_is_50_ps_unless_the_run_is_long():
+    assert tmax_ps(44.0) == 50
+    assert tmax_ps(833.2) == 833
 
 
 # TURN-ON

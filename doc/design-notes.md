@@ -670,7 +670,12 @@ in one or two steps, as in the access benches (above). Fix: the chain and latch 
 run at TMAX 50 ps. The chain, run to a fixed 150 ns, then took 260 s at ss_cold and the
 bench ran past its 6 minutes; it now ends 10 ns after 8 times the slowest point's static
 bit-line time (44 ns at ss_cold): the bench took 213 s at ss_cold and 130 s at tt, at
-3.1 GB (2.6 GB before: the seventh supply and the latch deck).
+3.1 GB (2.6 GB before: the seventh supply and the latch deck). With the VG driver fault
+(vg_driver_minimum_model) that stop came to 833 ns at ss_cold, some 17,000 steps at
+50 ps, and the run was stopped by hand; TMAX is now a thousandth of the run when that is
+longer than 50 ps (833 ps there), and the fault's bench took 178 s at ss_cold and gave
+a predicted fast access of 8.30 ns against the row's 5 ns (7.69 ns from the former
+model; a copy of model-terms with the fault's patch, not the fault check itself).
 
 ## Model: agreement with the whole array, first cut
 Against the whole-array reads of the model bench (clean-clone CI of 38dbf00, the
