@@ -721,20 +721,20 @@ def main(argv=None):
             handle.write(SPICEINIT)
         names, body = slice_names(env["netlist"])
 
-        # the cell samples run beside the static deck and then the read paths, which
-        # need the static deck's figures; 3.6 GB at most, under a whole-array read
+        # the cell samples run beside the static deck (3.6 GB at most, under a whole-array
+        # read), then the read path (3.1 GB) and the latch (2.3 GB), each alone
         jobs = [start(folder, "static", static_deck(env))]
         if not fit_only:
             text, timing = mismatch_deck(env)
             jobs.append(start(folder, "mismatch", text))
         try:
             static = parse_static(folder, finish(folder, jobs[0]))
-            blocks = parse_chain(run(folder, "chain", chain_deck(env, static, names)), static)
-            latches = parse_latch(run(folder, "latch", latch_deck(env, blocks, names)), blocks)
             samples = None
             if not fit_only:
                 finish(folder, jobs[1])
                 samples = parse_mismatch(folder, timing)
+            blocks = parse_chain(run(folder, "chain", chain_deck(env, static, names)), static)
+            latches = parse_latch(run(folder, "latch", latch_deck(env, blocks, names)), blocks)
         finally:
             for _, process, _ in jobs:
                 if process.poll() is None:
