@@ -678,16 +678,40 @@ a predicted fast access of 8.30 ns against the row's 5 ns (7.69 ns from the form
 model; a copy of model-terms with the fault's patch, not the fault check itself).
 
 ## Model: agreement with the whole array, first cut
-Against the whole-array reads of the model bench (clean-clone CI of 38dbf00, the
-model/*/model.json of that run), model_fit on model-terms gives, signed: tt fast
-1.116 against 1.158 ns (-3.6%), tt low (VDDM 1.0 V, no fitted point) 4.512 against
-4.924 ns (-8.4%), ss_cold fast 1.794 against 1.631 ns (+10.0%), ss_cold low 13.27
-against 13.43 ns (-1.2%). The model is within 4% of its own chain there, so the gap is
-between the block decks and the whole array (ss_cold, 1.62 V: chain 1.726 ns, array
-1.631 ns; tt, 1.02 V: chain 4.15 ns, while the array reads 4.92 ns at 1.0 V). The
-array's slowest read is word 5, a quad row, at every corner but ff_hot, so the drawn
-rows do not explain it; the chain now carries read_bar's 20 fF, and its RE buffer, DO
-load and wire estimates are the array's. One candidate is the array decks' TMAX of
+Model: `signoff sim signoff/slice.toml model_fit` on model-terms (5bb2968 and after, the
+same decks), extracted slice, one corner at a time. Transistors: the whole-array reads
+of the model bench in the clean-clone CI of 38dbf00 (its model/*/model.json), and for
+the skew rows the access bench's skew rows in the same run (spec/values.csv). Signed
+errors, in percent of the transistors' figure; the last column is the model against its
+own chain of blocks at VDDM 1.3 V, which no fit saw.
+
+| corner | mode | VDDM / VDDL | model | transistors | error | at 1.3 V |
+|---|---|---|---|---|---|---|
+| tt | fast | 1.8 / 1.8 | 1.116 ns | 1.158 ns | -3.6% | +2.5% |
+| tt | low | 1.0 / 1.8 | 4.512 ns | 4.924 ns | -8.4% | +2.5% |
+| ss_cold | fast | 1.62 / 1.62 | 1.794 ns | 1.631 ns | +10.0% | +4.5% |
+| ss_cold | low | 0.95 / 1.62 | 13.27 ns | 13.43 ns | -1.2% | +4.5% |
+| ff_hot | fast | 1.98 / 1.98 | 0.814 ns | 0.800 ns | +1.8% | +2.9% |
+| ff_hot | low | 1.05 / 1.98 | 2.290 ns | 2.532 ns | -9.6% | +2.9% |
+| fs_hot | fast | 1.62 / 1.62 | 1.377 ns | 1.293 ns | +6.4% | +2.0% |
+| fs_hot | low | 0.95 / 1.62 | 5.605 ns | 5.855 ns | -4.3% | +2.0% |
+| sf_cold | fast | 1.62 / 1.62 | 1.597 ns | 1.595 ns | +0.1% | +4.2% |
+| sf_cold | low | 0.95 / 1.62 | 12.38 ns | 12.11 ns | +2.2% | +4.2% |
+| ss_cold, skew | low | 0.95 / 1.98 | 12.97 ns | 13.16 ns | -1.5% | |
+| sf_cold, skew | low | 0.95 / 1.98 | 12.20 ns | 12.41 ns | -1.7% | |
+| ff_hot, skew | fast | 1.98 / 1.62 | 0.954 ns | 1.033 ns | -7.6% | |
+| fs_hot, skew | fast | 1.98 / 1.62 | 1.143 ns | 1.167 ns | -2.1% | |
+
+All are within the locked 15%; six of the ten are within the 5% aimed at, against four
+before (the former model: 1.2 to 9.7% fast, 7.6 to 14.9% low, every low-mode error
+negative). The low mode's errors now have both signs, but tt and ff_hot, both at VDDM
+not among the fitted points, are 8 to 10% low, and ss_cold fast 10% high. The model is
+within 4.5% of its own chain at every fitted VDDM and at 1.3 V, so the gap is between
+the block decks and the whole array (ss_cold, 1.62 V: chain 1.726 ns, array 1.631 ns;
+tt, 1.02 V: chain 4.15 ns, while the array reads 4.92 ns at 1.0 V). The array's slowest
+read is word 5, a quad row, at every corner but ff_hot, so the drawn rows do not
+explain it; the chain now carries read_bar's 20 fF, and its RE buffer, DO load, wire
+estimates and temperature are the array's. One candidate is the array decks' TMAX of
 0.5 ns, which read 3.6% (low) and 6.7% (fast) slow against 50 ps in an earlier run
 (Benches: read-data edges resolved by one or two time points); this is not checked on
 the present circuit, which needs whole-array runs. Open.
