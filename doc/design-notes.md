@@ -702,7 +702,7 @@ own chain of blocks at VDDM 1.3 V, which no fit saw.
 | ff_hot, skew | fast | 1.98 / 1.62 | 0.954 ns | 1.033 ns | -7.6% | |
 | fs_hot, skew | fast | 1.98 / 1.62 | 1.143 ns | 1.167 ns | -2.1% | |
 
-All are within the locked 15%; six of the ten are within the 5% aimed at, against four
+All are within the locked 15%; six of the ten are within the 5% aimed at, against three
 before (the former model: 1.2 to 9.7% fast, 7.6 to 14.9% low, every low-mode error
 negative). The low mode's errors now have both signs, but tt and ff_hot, both at VDDM
 not among the fitted points, are 8 to 10% low, and ss_cold fast 10% high. The model is
