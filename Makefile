@@ -193,3 +193,10 @@ build/tails/%.status:
 	echo "signoff sim $$config $$bench --corner $$corner$$at"; \
 	signoff sim $$config $$bench --corner $$corner $$at -j 1 \
 		--out build/tails/$* > build/tails/$*.log 2>&1; echo $$? > $@
+
+# YIELD (outside CI, recorded in doc/yield.md)
+# The array's yield per mode, supply and corner from the committed record of the tails,
+# doc/tails.md (build/tails is not committed); no supply that the record lacks.
+.PHONY: yield
+yield:
+	$(PYTHON) -m rawbit.tailyield doc/tails.md doc/yield.md

@@ -4,6 +4,7 @@ import json
 import math
 
 MODES = ("fast", "low")
+ARRAY_BITS = 256
 
 
 class ModelError(Exception):
@@ -178,6 +179,47 @@ def log10_sum(logs):
     return top + math.log10(sum(10 ** (value - top) for value in logs))
 
 
+# FAILURE FROM MEASURED TAILS
+# A bit fails if its read (either stack against the mode's window), its write (either
+# direction) or its hold (idle, or under the column-write bias) fails. Each mechanism's
+# P_m is measured on transistors by scaled-sigma sampling (rawbit.sss, doc/tails.md) at
+# the kit's own spread. They act on one cell's mismatch, so they are not independent, and
+# the bit's probability is taken as their union bound, which at these rates is also their
+# independent combination 1 - prod(1 - P_m) to within the products P_m P_n:
+#     P_bit = min(1, sum_m P_m)
+# The array of N = 256 bits works if every bit works, each bit its own mismatch draw:
+#     Y = (1 - P_bit)**N,    1 - Y = -expm1(N ln(1 - P_bit)) ~ N P_bit
+# and the mechanism that sets the yield is the largest P_m.
+BIT_MECHANISMS = ("read", "write", "hold", "hold_write_bias")
+
+
+def log10_p_bit(log10_parts):
+    """log10 P_bit from each mechanism's log10 P_m: log10(min(1, sum_m P_m))."""
+    if not log10_parts:
+        raise ModelError("no failure mechanism to combine")
+    for name, value in log10_parts.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value <= 0):
+            raise ModelError(f"{name}: log10 P of {value!r} is not a probability")
+    return min(0.0, log10_sum(list(log10_parts.values())))
+
+
+def log10_array_loss(log_p, bits=ARRAY_BITS):
+    """log10(1 - Y) with Y = (1 - P_bit)**bits, from log10 P_bit without underflow."""
+    if bits < 1:
+        raise ModelError(f"an array of {bits} bits")
+    if log_p >= 0:
+        return 0.0
+    if log_p < -12:
+        return math.log10(bits) + log_p
+    loss = -math.expm1(bits * math.log1p(-10 ** log_p))
+    return math.log10(loss) if loss > 0 else math.log10(bits) + log_p
+
+
+def setting_mechanism(log10_parts):
+    """The mechanism with the largest P_m, which sets P_bit and so the yield."""
+    return max(log10_parts, key=lambda name: log10_parts[name])
+
+
 # MODEL
 class Model:
     """Access time per mode and supply, and the failure probability of one bit."""
@@ -310,20 +352,14 @@ class Model:
     def p_fail_bit(self, mode, vddm):
         return {name: 10 ** value for name, value in self.log10_p_fail_bit(mode, vddm).items()}
 
-    def log10_yield_loss(self, mode, vddm, bits=256):
+    def log10_yield_loss(self, mode, vddm, bits=ARRAY_BITS):
         """log10(1 - (1 - P)**bits)"""
-        log_p = self.log10_p_fail_bit(mode, vddm)["total"]
-        if log_p < -12:
-            return math.log10(bits) + log_p
-        if log_p >= 0:
-            return 0.0
-        loss = -math.expm1(bits * math.log1p(-10 ** log_p))
-        return math.log10(loss) if loss > 0 else math.log10(bits) + log_p
+        return log10_array_loss(self.log10_p_fail_bit(mode, vddm)["total"], bits)
 
-    def array_yield(self, mode, vddm, bits=256):
+    def array_yield(self, mode, vddm, bits=ARRAY_BITS):
         return 1 - 10 ** self.log10_yield_loss(mode, vddm, bits)
 
-    def lowest_vddm(self, mode, target_yield, bits=256):
+    def lowest_vddm(self, mode, target_yield, bits=ARRAY_BITS):
         """Lowest VDDM in the fitted range whose array yield reaches the target."""
         low, high = self.failure_range
         loss = math.log10(1 - target_yield)
