@@ -693,9 +693,15 @@ def load_models(folder):
     models, kinds = [], set()
     for path in paths:
         try:
-            models.append((os.path.basename(os.path.dirname(path)), Model.from_json(path)))
+            model = Model.from_json(path)
+            model.t_access_ns("fast", model.vddl, model.vddl)
         except ModelError as error:
             raise DatasheetError(f"{path}: {error}")
+        except KeyError as error:
+            # a model.json that an earlier model's bench wrote holds other laws
+            raise DatasheetError(f"{path}: not written by this model (no law {error}); run the "
+                                 "model bench of this tree, or name one with MODEL=")
+        models.append((os.path.basename(os.path.dirname(path)), model))
         extracted, _ = cells_of(os.path.dirname(path))
         kinds.add("extracted slice" if "rk_slice" in extracted else "schematic")
     if len(kinds) != 1:
@@ -745,47 +751,94 @@ def model_access_plot(models, model_error, limits, model_name, kind):
     return finish(fig, os.path.join(HERE, "model_access.png"), f"{model_name}; model, and transistors with the {kind}")
 
 
-def log10_failure(model, mode, supply):
-    if hasattr(model, "log10_p_fail_bit"):
-        return model.log10_p_fail_bit(mode, supply)
-    return {name: math.log10(value) if value > 0 else -300.0
-            for name, value in model.p_fail_bit(mode, supply).items()}
+TAILS_RECORD = os.path.join(HERE, "tails.md")
+MARKERS = {"read": "o", "write": "s", "hold": "v", "hold_write_bias": "^"}
 
 
-def model_failure_plot(models, model_error, model_name):
+def read_yield(record=TAILS_RECORD):
+    """The yield generator's figures from the committed record of the tails."""
+    sys.path.insert(0, ROOT)
+    try:
+        from rawbit import tailyield
+    except ImportError as error:
+        raise DatasheetError(f"the yield generator rawbit/tailyield.py cannot be loaded ({error})")
+    with open(need_file(record)) as handle:
+        text = handle.read()
+    try:
+        _, figures, tree = tailyield.document(text, shown(record))
+    except tailyield.YieldError as error:
+        raise DatasheetError(str(error))
+    name = f"`make tails` on the tree of commit {tree['commit']} ({tree['date']}), recorded in {shown(record)}"
+    return figures, name, tailyield
+
+
+def yield_plot(figures, tails_name, tailyield):
+    """log10 P_bit at each measured supply, per mode: filled where the four mechanisms were
+    measured, open (a floor) where some were not; the marker is the setting mechanism."""
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.4))
-    lowest = {}
+    need = math.log10(-math.expm1(math.log(TARGET_YIELD) / ARRAY_BITS))
     for axis, mode in zip(axes, MODES):
-        for where, model in models:
-            low, high = model.failure_range
-            supplies = [low + (high - low) * index / 60 for index in range(61)]
-            try:
-                totals = [log10_failure(model, mode, supply)["total"] for supply in supplies]
-                lowest[where, mode] = model.lowest_vddm(mode, TARGET_YIELD)
-            except model_error as error:
-                if "not reached" in str(error):
-                    lowest[where, mode] = None
-                else:
-                    raise DatasheetError(f"model at {where}, {mode} mode: {error}")
-            axis.plot(supplies, totals, color=colour_of(where), label=where)
-            if lowest[where, mode] is not None:
-                axis.axvline(lowest[where, mode], color=colour_of(where), linestyle=":", linewidth=1)
+        rows = [row for row in figures if row["mode"] == mode and "log10_p_bit" in row]
+        if not rows:
+            raise DatasheetError(f"the tails record holds no {mode}-mode figure")
+        bottom = min(row["log10_p_bit"] for row in rows) - 5
+        low, high = SPEC_RANGE_V[mode]
+        # labels to the right, from the highest point down, kept a twelfth of the axis apart
+        label_y = math.inf
+        for row in sorted(rows, key=lambda row: -row["log10_p_bit"]):
+            sets = tailyield.setting_mechanism(row["measured"])
+            colour = colour_of(row["condition"].split()[0])
+            axis.plot([row["vddm"]], [row["log10_p_bit"]], MARKERS[sets], markersize=6, color=colour,
+                      markerfacecolor=colour if row["complete"] else "none")
+            label_y = min(row["log10_p_bit"], label_y + bottom / 12)
+            label = row["condition"].replace("fs_hot temp=0", "fs, 0 C")
+            axis.annotate(f"{label}: {tailyield.MECHANISM_WORDS[sets].split(' under')[0]}"
+                          + ("" if row["complete"] else " (floor)"),
+                          (row["vddm"], row["log10_p_bit"]), xytext=(row["vddm"] + 0.12 * (high - low), label_y),
+                          fontsize=6, va="center", arrowprops={"arrowstyle": "-", "color": "0.6", "lw": 0.5})
+        axis.axhline(need, color="red", linestyle="--", linewidth=1)
+        axis.text(SPEC_RANGE_V[mode][1], need, f"{TARGET_YIELD:.1%} of {ARRAY_BITS} bits", color="red",
+                  fontsize=7, ha="right", va="bottom")
         axis.axvspan(*SPEC_RANGE_V[mode], color="0.92", zorder=0)
-        bottom, top = axis.get_ylim()
-        axis.set_ylim(max(bottom, -40), top)
+        axis.set_xlim(low - 0.05 * (high - low), high + 0.5 * (high - low))
+        axis.set_ylim(bottom, 0)
         axis.set_xlabel("VDDM (V); shaded: the mode's range")
         axis.set_ylabel("log10 P(bit fails)")
-        axis.set_title(f"{mode.capitalize()} mode; dotted: lowest VDDM for {TARGET_YIELD:.1%} yield", fontsize=8)
-        axis.legend(fontsize=6)
-    return finish(fig, os.path.join(HERE, "model_failure.png"), f"{model_name}; model"), lowest
+        axis.set_title(f"{mode.capitalize()} mode: measured supplies only; marker: the mechanism "
+                       "that sets it", fontsize=7)
+    return finish(fig, os.path.join(HERE, "model_failure.png"),
+                  f"{tails_name}; transistors (schematic leaves, read with the extracted slice's bit "
+                  "line), scaled-sigma tails combined by rawbit/tailyield.py")
 
 
-def lowest_text(model, found):
-    if found is None:
-        return "not reached in the fitted range"
-    if found <= model.failure_range[0]:
-        return f"at most {found:.3f} (the lowest fitted supply)"
-    return f"{found:.3f}"
+def yield_lines(figures, tails_name, tailyield):
+    plot = yield_plot(figures, tails_name, tailyield)
+    lines = [f"![bit failure from the measured tails]({plot})", "",
+             f"*Failure probability of one bit at each supply where the tails were measured; "
+             f"filled: read, write and hold all measured at that corner, open: some not measured, "
+             f"so the point is a floor. Generated by doc/datasheet.py from {tails_name}; "
+             "transistors, combined by rawbit/tailyield.py.*", "",
+             f"A bit fails if its read, write or hold fails: P_bit is the sum of the four tails "
+             f"(read, write, hold, hold under the column-write bias), and the yield of "
+             f"{ARRAY_BITS} bits is (1 - P_bit)^{ARRAY_BITS} (doc/yield.md, `make yield`). "
+             "The tails were measured at low-mode VDDM 0.95 V (read, write, hold) and fast-mode "
+             "VDDM 1.62 V (read only); no other supply is given, and none is extrapolated: the "
+             "other supplies, and the lowest working VDDM, wait for the tail benches' VDDM steps.", "",
+             f"| Mode | VDDM (V) | Corner | log10 P_bit | Yield of {ARRAY_BITS} bits | Set by |",
+             "|---|---|---|---|---|---|"]
+    for row in figures:
+        if row["complete"]:
+            log_p = f"{row['log10_p_bit']:.1f}"
+            result = tailyield.yield_text(row["log10_loss"])
+            sets = tailyield.MECHANISM_WORDS[row["sets"]]
+        else:
+            log_p = f"at least {row['log10_p_bit']:.1f}" if row["measured"] else "-"
+            result = "not given: " + ", ".join(f"{tailyield.MECHANISM_WORDS[name]} {why}"
+                                               for name, why in row["missing"].items())
+            sets = "-"
+        lines.append(f"| {row['mode']} | {format_number(row['vddm'])} | {row['condition']} | {log_p} | "
+                     f"{result} | {sets} |")
+    return lines
 
 
 def model_section(rawbit, model_folder, model_name):
@@ -793,42 +846,24 @@ def model_section(rawbit, model_folder, model_name):
     limits = {mode: rows[ACCESS_ROW[mode]]["max"] for mode in MODES}
     models, model_error, kind = load_models(model_folder)
     access = model_access_plot(models, model_error, limits, model_name, kind)
-    failure, lowest = model_failure_plot(models, model_error, model_name)
+    figures, tails_name, tailyield = read_yield()
     lines = [f"The model curves come from {model_name} (run folder "
              f"{shown(model_folder)}), one fit per corner; the circles are the same bench's transistor "
              f"reads of the whole array ({kind}).", "",
              f"![model read access]({access})", "",
              f"*Read access against VDDM, model and transistors. Generated by doc/datasheet.py from "
              f"{model_name}; model, and transistors with the {kind}.*", "",
-             f"![model bit failure]({failure})", "",
-             f"*Failure probability of one bit against VDDM, with the lowest VDDM at which "
-             f"{ARRAY_BITS} bits reach {TARGET_YIELD:.1%} yield. Generated by doc/datasheet.py from "
-             f"{model_name}; model.*", "",
-             "| Corner | Mode | VDDM (V) | Model access (ns) | Transistor access (ns) | Error (%) | "
-             f"log10 P(bit fails) | Lowest VDDM for {TARGET_YIELD:.1%} yield (V) |",
-             "|---|---|---|---|---|---|---|---|"]
-    floors = []
+             "| Corner | Mode | VDDM (V) | Model access (ns) | Transistor access (ns) | Error (%) |",
+             "|---|---|---|---|---|---|"]
     for where, model in models:
         for read in model.transistor:
             mode = read["mode"]
             predicted = model.t_access_ns(mode, read["vddm"], read["vddl"])
-            error = abs(predicted - read["t_access_ns"]) / read["t_access_ns"] * 100
-            failure_log = log10_failure(model, mode, read["vddm"])["total"]
-            found = lowest.get((where, mode))
+            error = (predicted - read["t_access_ns"]) / read["t_access_ns"] * 100
             lines.append(f"| {where} | {mode} | {format_number(read['vddm'])} | {format_number(predicted)} | "
-                         f"{format_number(read['t_access_ns'])} | {error:.1f} | {failure_log:.1f} | "
-                         f"{lowest_text(model, found)} |")
-            if found is None or found > SPEC_RANGE_V[mode][0]:
-                floors.append(f"{where} in the {mode} mode ({lowest_text(model, found)} V against "
-                              f"{format_number(SPEC_RANGE_V[mode][0])} V)")
-    lines.append("")
-    if floors:
-        lines.append("The model puts the lowest working VDDM above the bottom of the mode's range at "
-                     + "; ".join(floors) + ". There the model predicts a yield of 256 bits below "
-                     f"{TARGET_YIELD:.1%} at the mode's lowest supply.")
-    else:
-        lines.append("At every corner shown, the model's lowest working VDDM lies at or below the "
-                     "bottom of each mode's range.")
+                         f"{format_number(read['t_access_ns'])} | {error:+.1f} |")
+    lines += ["", "The error is signed, in percent of the transistors' figure.", ""]
+    lines += yield_lines(figures, tails_name, tailyield)
     return lines
 
 
