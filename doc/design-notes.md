@@ -716,6 +716,24 @@ estimates and temperature are the array's. One candidate is the array decks' TMA
 (Benches: read-data edges resolved by one or two time points); this is not checked on
 the present circuit, which needs whole-array runs. Open.
 
+## Yield: corners that the tail runs do not share
+The first yield from the measured tails (`make yield`, doc/yield.md from doc/tails.md of
+f8e6702) gives the array's yield at three corners only: tt, ss_cold and sf_cold at
+low-mode VDDM 0.95 V. Cause: `make tails` reads at fs with 0 C (the kit's slowest NMOS)
+but writes and holds at fs_hot, and holds at ff_hot where it does not read; and the fast
+mode has a read tail at 1.62 V but no write or hold tail there. A bit needs all four
+tails at one corner, temperature and VDDM, so those rows give only the measured sum as a
+floor (fs_hot's hold, 4.3e-17 a cell, is the largest figure of the record and has no read
+beside it). Fix, open: the tail runs of the next issue's VDDM steps take read, write and
+hold at the same corners and temperatures, both modes' supplies.
+
+## Datasheet: the CI's model files hold the former model's laws
+`make datasheet RUN=/work/rk-ci/build/signoff` on model-terms (45f8b33) stopped at
+rawbit/spec/model/ff_hot/model.json: unknown law 't0+k*(V-vt)^a'. Cause: the model bench
+of the CI of 38dbf00 wrote the former model's laws, which the C V / I model does not
+read. Fix: the generator refuses such a file with its reason; the datasheet is written
+again from a CI run of this branch's model bench (or MODEL= a folder of its model.json).
+
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
 The machine was shut down while that work's hand-in was checked, and none of the commits
