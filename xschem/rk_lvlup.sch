@@ -58,8 +58,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -80 0 1 {name=l3 sig_type=std_logic lab=VDDL}
 T {L 0.35: SQ1 nfet at 0.95 V
-beats it 2.2x at VDDL 1.98 V,
-fs 70 C} 190 -170 0 0 0.2 0.2 {}
+beats it 3.0x at VDDL 1.98 V,
+fs 0 C (2.62x, 30 samples)} 190 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 80 0 0 {name=M2
 L=0.15
 W=0.42
@@ -92,8 +92,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -180 -80 0 0 {name=l5 sig_type=std_logic lab=VDDL}
 T {L 0.35: SQ0 nfet at 0.95 V
-beats it 2.2x at VDDL 1.98 V,
-fs 70 C} -190 -170 0 1 0.2 0.2 {}
+beats it 3.0x at VDDL 1.98 V,
+fs 0 C (2.62x, 30 samples)} -190 -170 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -160 80 0 1 {name=M4
 L=0.15
 W=0.42
@@ -125,8 +125,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 80 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {Vgs 0.95 V: 2.2x the latch pfet
-at fs 70 C, 7.0x at sf 0 C;
+T {Vgs 0.95 V: 3.0x the latch pfet
+at fs 0 C, 7.5x at sf 0 C;
 two fingers halve the drain} 550 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -480 80 0 0 {name=M6
 L=0.15
@@ -143,8 +143,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -460 80 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Vgs 0.95 V: 2.2x the latch pfet
-at fs 70 C, 7.0x at sf 0 C;
+T {Vgs 0.95 V: 3.0x the latch pfet
+at fs 0 C, 7.5x at sf 0 C;
 two fingers halve the drain} -510 110 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -80 0 0 {name=M7
 L=0.15
