@@ -311,19 +311,22 @@ def value_at(xs, ys, x):
 
 def judge_read(xs, do, re_mid, opened, closed, previous, rising, vdd, limit_ns):
     """(time in ns or None, failure reason or None) of one read. previous is DO's value
-    when the last window closed, or the latch's start value before read 1."""
-    new = (lambda volts: volts > vdd / 2) if rising else (lambda volts: volts < vdd / 2)
+    when the last window closed, or the latch's start value before read 1. DO is timed
+    where it crosses VDDL/2, but holds the new value only past 0.7 VDDL (a 1) or below
+    0.3 VDDL (a 0) when the window closes: a DO stalled between is wrong."""
+    crossed = (lambda volts: volts > vdd / 2) if rising else (lambda volts: volts < vdd / 2)
+    holds = (lambda volts: volts > 0.7 * vdd) if rising else (lambda volts: volts < 0.3 * vdd)
     at_open, at_close = value_at(xs, do, opened), value_at(xs, do, closed)
-    if new(at_open):
-        if not new(previous):
+    if crossed(at_open):
+        if not crossed(previous):
             # DO took the new value outside a read window
             return None, "wrong"
         # the last read left DO here already: only its data at the window's end is judged
-        return None, None if new(at_close) else "wrong"
+        return None, None if holds(at_close) else "wrong"
     arrived = crossing(xs, do, vdd / 2, rising, start=opened)
     if arrived is None or arrived > closed:
         return None, "missing"
-    if not new(at_close):
+    if not holds(at_close):
         return None, "wrong"
     time_ns = (arrived - re_mid) * 1e9
     return time_ns, "slow" if time_ns > limit_ns else None
@@ -332,8 +335,9 @@ def judge_read(xs, do, re_mid, opened, closed, previous, rising, vdd, limit_ns):
 def read_bits(rows, bits, times, vdd, vddm, limit_ns):
     """Each bit's two reads from the waveform rows [time, RE, DO..., T...]: read 1 returns
     1 (QF falls, DO rises), read 2 returns 0 (QT falls, DO falls). A read fails when DO
-    takes the new value outside its window or holds the old one when the window closes
-    (wrong), has not reached the new value by then (missing), or takes longer than the
+    takes the new value outside its window, or is not past 0.7 VDDL (a 1) or below 0.3
+    VDDL (a 0) when the window closes, as when it holds the old value or stalls between
+    (wrong), has not crossed VDDL/2 by then (missing), or takes longer than the
     limit from RE at its buffer's output (slow). A bit fails on either read, and its time
     is the slower read's."""
     xs = [row[0] for row in rows]

@@ -138,8 +138,11 @@ def write_mismatch(folder, values=sample_values, never_written=None, current_sig
             first_curve, second_curve = butterfly(known, vddm, sweep)
             force_t += [list(column) for column in zip(*first_curve)]
             force_f += [list(column) for column in zip(*second_curve)]
-            currents += [[current_sign * known["i_on"] * 1e-6] * len(sweep),
-                         [current_sign * known["i_off"] * 1e-6] * len(sweep)]
+            # the read currents move along the sweep as T is forced up; only its last
+            # point (T at VDDM: QF's stack on, QT's off) holds the known figures, and the
+            # first point (T at 0) holds neither those nor the two stacks swapped
+            currents += [[current_sign * on_stack(known, x) * 1e-6 for x in sweep],
+                         [current_sign * off_stack(known, x) * 1e-6 for x in sweep]]
             # T rises where WLW reaches VDDM minus the first margin, falls likewise on the second
             up, down = (margin / 1000 for margin in known["margins"])
             rise = first + ramp * (1 - up / vddm)
@@ -153,6 +156,16 @@ def write_mismatch(folder, values=sample_values, never_written=None, current_sig
     write_vectors(folder / "mismatch_force_f.txt", sweep, force_f)
     write_vectors(folder / "mismatch_read.txt", sweep, currents)
     write_vectors(folder / "mismatch_write.txt", times, wlw + node_t)
+
+
+def on_stack(known, x):
+    """QF's stack current in uA with T forced to x of VDDM: i_on at x = 1, 2 i_off at 0."""
+    return known["i_on"] * x + 2 * known["i_off"] * (1 - x)
+
+
+def off_stack(known, x):
+    """QT's stack current in uA with T forced to x of VDDM: i_off at x = 1, i_on / 2 at 0."""
+    return known["i_off"] * x + known["i_on"] / 2 * (1 - x)
 
 
 def piecewise(points, x):
@@ -182,9 +195,28 @@ def test_mismatch_known_figures(mismatch_folder):
             assert row["snm_mv"][i] == pytest.approx(min(known["lobes"]), abs=5 * vddm)
             assert row["snm_mv"][i] == pytest.approx(min(lobes(known, vddm)) * 1000, abs=1e-6)
             assert row["wm_mv"][i] == pytest.approx(min(known["margins"]), abs=0.5)
-            # the source's current flows out of the bit line: its sign is flipped
+            # the source's current flows out of the bit line: its sign is flipped; the
+            # figures are the sweep's last point, T at VDDM
             assert row["i_on_ua"][i] == pytest.approx(known["i_on"], rel=1e-6)
             assert row["i_off_ua"][i] == pytest.approx(known["i_off"], rel=1e-6)
+            assert row["i_on_ua"][i] == pytest.approx(on_stack(known, 1.0), rel=1e-6)
+            assert row["i_off_ua"][i] == pytest.approx(off_stack(known, 1.0), rel=1e-6)
+
+
+def test_mismatch_fixture_currents_move_along_the_sweep(mismatch_folder):
+    """The fixture's first point (T at 0) differs from its last, stacks as they are or
+    swapped, so a parser that read it would fail the figures above."""
+    lines = (mismatch_folder / "mismatch_read.txt").read_text().splitlines()
+    first, last = ([float(value) for value in line.split()] for line in (lines[0], lines[-1]))
+    assert first[0] == 0.0 and last[0] == pytest.approx(1.0)
+    # wrdata gives each vector its own scale column: cell n's QF current is column 4n + 1
+    # and its QT current column 4n + 3
+    for n in range(CELLS):
+        on_first, off_first = -first[4 * n + 1], -first[4 * n + 3]
+        on_last, off_last = -last[4 * n + 1], -last[4 * n + 3]
+        for value in (on_first, off_first):
+            assert value != pytest.approx(on_last, rel=0.01)
+            assert value != pytest.approx(off_last, rel=0.01)
 
 
 def test_mismatch_takes_the_worse_of_each_pair_in_either_order(mismatch_folder):

@@ -131,9 +131,40 @@ def test_access_bit_that_never_moves_gives_the_window_and_an_error(tmp_path):
     errors, _, word3, _, access = figures(*access_run(tmp_path, delays), ACCESS_FIGURES)
     # the stuck bit is wrong at read 3 only: it holds read 2's value, which read 4 wants
     assert errors == 1
-    # the window from RE's mid-point
-    assert word3 == pytest.approx(WINDOW * CYCLE * 1e9 - 0.05, abs=0.01)
-    assert access == pytest.approx(WINDOW * CYCLE * 1e9 - 0.05, abs=0.01)
+    # a read that fails gives the whole window
+    assert word3 == pytest.approx(WINDOW * CYCLE * 1e9)
+    assert access == pytest.approx(WINDOW * CYCLE * 1e9)
+
+
+@pytest.mark.parametrize("level", [0.55, 0.45])
+def test_access_bit_stalled_at_mid_rail_is_wrong(tmp_path, level):
+    """DO7 stops between 0.3 and 0.7 VDDL in read 3, which wants a 1 there: past VDDL/2 or
+    not, the read is wrong and its figure the whole window. Read 4 wants a 0 and gets it."""
+    delays = [spread(1.0e-9) for _ in range(4)]
+    words = [list(word) for word in ACCESS_WORDS]
+    assert words[2][7] == 1
+    words[2][7] = level
+    errors, word5, word3, word0, access = figures(*access_run(tmp_path, delays, words=words),
+                                                  ACCESS_FIGURES)
+    assert errors == 1
+    assert word3 == pytest.approx(WINDOW * CYCLE * 1e9)
+    assert access == pytest.approx(WINDOW * CYCLE * 1e9)
+    assert [word5, word0] == pytest.approx([0.95, 0.95], abs=0.01)
+
+
+@pytest.mark.parametrize("level", [0.75, 0.25])
+def test_access_bits_past_the_thresholds_read(tmp_path, level):
+    """The same bit at 0.75 VDDL reads 1; at 0.25 VDDL it is a 0, wrong in read 3."""
+    delays = [spread(1.0e-9) for _ in range(4)]
+    words = [list(word) for word in ACCESS_WORDS]
+    words[2][7] = level
+    errors, _, word3, _, _ = figures(*access_run(tmp_path, delays, words=words), ACCESS_FIGURES)
+    if level > 0.5:
+        assert errors == 0
+        assert word3 == pytest.approx(0.95, abs=0.01)
+    else:
+        assert errors == 1
+        assert word3 == pytest.approx(WINDOW * CYCLE * 1e9)
 
 
 def test_access_errors_count_every_read(tmp_path):
@@ -148,16 +179,24 @@ def test_access_errors_count_every_read(tmp_path):
 
 
 def test_access_missing_output_fails(tmp_path):
+    """With nothing driving DO4 the deck reads a node that floats: the run stops there."""
     delays = [spread(1.0e-9) for _ in range(4)]
     result, values = access_run(tmp_path, delays, drop=4)
     assert result.returncode != 0
+    assert "check node do4" in result.stdout + result.stderr
     assert "t_access_ns" not in values
 
 
 def test_access_missing_read_enable_fails(tmp_path):
+    """Without a fourth RE pulse the fourth crossing, and the last read's figure with it, fail;
+    the reads before it still measure."""
     delays = [spread(1.0e-9) for _ in range(4)]
     result, values = access_run(tmp_path, delays, pulses=3)
-    assert "t_access_ns" not in values
+    output = result.stdout + result.stderr
+    assert re.search(r"meas tran t_re_mid4 when v\(re\)=.*rise=4 failed", output), output[-3000:]
+    assert "access_word0_ns" not in values and "t_access_ns" not in values
+    assert values["access_word5_ns"] == pytest.approx(0.95, abs=0.01)
+    assert values["access_word3_ns"] == pytest.approx(0.95, abs=0.01)
 
 
 # COLUMN DECKS: five reads of one column, 0, 1, 0, 1, 0, on DO and on the sense lines
@@ -212,13 +251,27 @@ def test_column_read_that_never_moves_gives_the_window_and_errors(tmp_path, stuc
     delays = [1.0e-9] * 5
     delays[stuck] = None
     values = figures(*column_run(tmp_path, delays), COLUMN_FIGURES)
-    # DO, SQ1 and SQ0 all wrong at the stuck read; the window from RE's mid-point
+    # DO, SQ1 and SQ0 all wrong at the stuck read, whose figure is the whole window
     assert values[0] == 3
-    assert values[stuck] == pytest.approx(WINDOW * CYCLE * 1e9 - 0.05, abs=0.01)
+    assert values[stuck] == pytest.approx(WINDOW * CYCLE * 1e9)
     # a read that opens with DO already at its value gives the whole window
     if stuck == 3:
         assert values[4] == pytest.approx(WINDOW * CYCLE * 1e9)
-    assert values[-1] >= WINDOW * CYCLE * 1e9 - 0.06
+    assert values[-1] == pytest.approx(WINDOW * CYCLE * 1e9)
+
+
+@pytest.mark.parametrize("read, level", [(1, 0.55), (2, 0.45), (3, 0.55), (4, 0.45)])
+def test_column_do_stalled_at_mid_rail_is_wrong(tmp_path, read, level):
+    """DO crosses VDDL/2 and stops short of 0.7 (a 1) or 0.3 VDDL (a 0): one error, and the
+    read's figure is the whole window. The sense lines are right."""
+    values = list(COLUMN_VALUES)
+    values[read] = level
+    sense = [(value, 1 - value) for value in COLUMN_VALUES]
+    figures_ = figures(*column_run(tmp_path, [1.0e-9] * 5, values=values, sense=sense),
+                       COLUMN_FIGURES)
+    assert figures_[0] == 1
+    assert figures_[read] == pytest.approx(WINDOW * CYCLE * 1e9)
+    assert figures_[-1] == pytest.approx(WINDOW * CYCLE * 1e9)
 
 
 def test_column_sense_lines_count(tmp_path):
@@ -231,5 +284,12 @@ def test_column_sense_lines_count(tmp_path):
 
 
 def test_column_missing_sense_line_fails(tmp_path):
+    """With the slice under another name the sense-line probes find no vector: those measures
+    and the error count fail, while DO still measures."""
     result, values = column_run(tmp_path, [1.0e-9] * 5, slice_name="xother")
+    output = result.stdout + result.stderr
+    for line in ("sq1", "sq0"):
+        assert f"no such vector as v(xcol.xslice.{line})" in output, output[-3000:]
     assert "read_errors" not in values
+    assert [values[f"do_{read}"] for read in range(1, 6)] == pytest.approx(
+        [value * VDD for value in COLUMN_VALUES], abs=0.01)

@@ -126,6 +126,31 @@ def test_data_taken_outside_a_window_is_wrong():
     assert [bit["reason"] for bit in bits[1:5]] == ["slow", "slow", "missing", "wrong"]
 
 
+@pytest.mark.parametrize("read, level, reason", [
+    (1, 0.55, "wrong"),      # rises past VDDL/2 and stalls: not a 1
+    (1, 0.45, "missing"),    # stalls short of VDDL/2
+    (1, 0.75, None),         # past 0.7 VDDL: a 1, timed at VDDL/2 as before
+    (2, 0.45, "wrong"),      # falls past VDDL/2 and stalls: not a 0
+    (2, 0.25, None),         # below 0.3 VDDL: a 0
+])
+def test_do_stalled_at_mid_rail_is_wrong(read, level, reason):
+    """Bit 0 passes both reads in the case file; here its DO stops at a level through the
+    rest of one window, as in a latch fight."""
+    rows = readtail.read_columns(READS, 13, least=20)
+    opened, closed = TIMES[f"open{read}"], TIMES[f"close{read}"]
+    clamp = min if read == 1 else max
+    for row in rows:
+        if opened <= row[0] <= closed + 5e-9:
+            row[2] = clamp(row[2], level * VDD)
+    bits = readtail.read_bits(rows, 6, TIMES, VDD, VDDM, LIMIT_NS)
+    assert bits[0]["reason"] == reason
+    if reason is None:
+        assert bits[0]["time_ns"] == pytest.approx(3.0, abs=1e-6)
+    else:
+        assert bits[0]["time_ns"] is None
+    assert [bit["reason"] for bit in bits[1:]] == ["slow", "slow", "missing", "wrong", None]
+
+
 def garbled(tmp_path, edit):
     with open(READS) as handle:
         lines = handle.read().splitlines()

@@ -27,9 +27,11 @@
 .meas tran read_errors param='errors_1 + errors_2 + errors_3 + errors_4 + errors_5'
 
 * ACCESS, RE AT THE PERIPHERY TO DO, BOTH DIRECTIONS IN A QUAD ROW AND A DRAWN ROW
-* Each done signal is 1 once DO has crossed to the new value, so its integral over the
-* window is the time left after the edge. DO already at the new value when the window
-* opens, or never reaching it, gives the whole window.
+* Each done signal is 1 once DO has crossed VDDL/2 to the new value, so its integral over
+* the window is the time left after the edge. A read counts only if DO is past 0.7 VDDL
+* (a 1) or below 0.3 VDDL (a 0) when the window closes, as its data is judged above; DO
+* already at the new value when the window opens, stalled short of it, or never reaching
+* it, gives the whole window.
 bdone_rise done_rise 0 V=u(v(do)-{vdd/2})
 bdone_fall done_fall 0 V=u({vdd/2}-v(do))
 .save v(done_rise) v(done_fall)
@@ -45,8 +47,8 @@ bdone_fall done_fall 0 V=u({vdd/2}-v(do))
 .meas tran left_fall INTEG v(done_fall) FROM={t_re3} TO={t_s3}
 .meas tran left_rise_row0 INTEG v(done_rise) FROM={t_re4} TO={t_s4}
 .meas tran left_fall_row3 INTEG v(done_fall) FROM={t_re5} TO={t_s5}
-.meas tran access_rise_ns param='(do_open2 < vdd/2 ? t_s2 - t_re_mid2 - left_rise : re*tc)*1e9'
-.meas tran access_fall_ns param='(do_open3 > vdd/2 ? t_s3 - t_re_mid3 - left_fall : re*tc)*1e9'
-.meas tran access_rise_row0_ns param='(do_open4 < vdd/2 ? t_s4 - t_re_mid4 - left_rise_row0 : re*tc)*1e9'
-.meas tran access_fall_row3_ns param='(do_open5 > vdd/2 ? t_s5 - t_re_mid5 - left_fall_row3 : re*tc)*1e9'
+.meas tran access_rise_ns param='(do_open2 < vdd/2 && do_2 > high_do ? t_s2 - t_re_mid2 - left_rise : re*tc)*1e9'
+.meas tran access_fall_ns param='(do_open3 > vdd/2 && do_3 < low_do ? t_s3 - t_re_mid3 - left_fall : re*tc)*1e9'
+.meas tran access_rise_row0_ns param='(do_open4 < vdd/2 && do_4 > high_do ? t_s4 - t_re_mid4 - left_rise_row0 : re*tc)*1e9'
+.meas tran access_fall_row3_ns param='(do_open5 > vdd/2 && do_5 < low_do ? t_s5 - t_re_mid5 - left_fall_row3 : re*tc)*1e9'
 .meas tran t_access_ns param='max(max(access_rise_ns, access_fall_ns), max(access_rise_row0_ns, access_fall_row3_ns))'
