@@ -286,15 +286,26 @@ COMMAND_SOURCES = {"model": "model", "model_fit": "model", "ctrl": "RTL simulati
                    "read_tail_fast": "schematic leaves, extracted slice's bit line, scaled-sigma sampling",
                    "write_tail": "schematic cell, scaled-sigma sampling",
                    "hold_tail": "schematic cell, scaled-sigma sampling"}
-# What holds the drawn slice in each bench that is not the whole array
-SCOPES = {"column_fast": "a schematic column", "column_low": "a schematic column",
-          "droop": "two schematic columns", "slice_rw": "the schematic row decoder"}
+# What each deck bench holds around its extracted cells. A bench missing here has no
+# source label, and the datasheet fails rather than guess one.
+WHOLE_ARRAY = "a schematic array"
+SCOPES = {"macro_fast": WHOLE_ARRAY, "macro_low": WHOLE_ARRAY, "access_fast": WHOLE_ARRAY,
+          "access_low": WHOLE_ARRAY, "standby": WHOLE_ARRAY, "energy": WHOLE_ARRAY,
+          "waves": WHOLE_ARRAY, "mode_change": WHOLE_ARRAY,
+          "column_fast": "a schematic column", "column_low": "a schematic column",
+          "droop": "two schematic columns", "slice_rw": "the schematic row decoder",
+          "wm": "schematic cells", "snm": "schematic cells", "snm_write_bias": "schematic cells",
+          "lvlup_ratio": "schematic latches",
+          "lvlup_hold": "a schematic sense inverter and latch"}
 
 
 def source(config, row, values):
     bench = row["figure"].split(".")[0]
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
+    if bench not in SCOPES:
+        raise DatasheetError(f"{config.name}: {row['name']} reads bench {bench}, which has no "
+                             "source label in doc/datasheet.py (SCOPES)")
     kinds = set()
     for value in values:
         extracted, schematic = cells_of(config.run_folder(bench, value["where"]))
@@ -308,10 +319,14 @@ def source(config, row, values):
             kind = "extracted slice"
         elif "rk_slice" in extracted and all(cell.startswith("sky130_fd_sc_hd__") for cell in extracted - {"rk_slice"}):
             kind = "extracted slice and kit buffers"
+        elif all(cell.startswith("sky130_fd_sc_hd__") for cell in extracted):
+            # only the kit's buffers are extracted: they are loads on a schematic circuit
+            kinds.add(f"{SCOPES[bench]}, schematic, loaded by extracted kit buffers")
+            continue
         else:
             kind = "extracted " + ", ".join(sorted(extracted))
         if schematic:
-            kind += " in " + SCOPES.get(bench, "a schematic array")
+            kind += " in " + SCOPES[bench]
         kinds.add(kind)
     if len(kinds) != 1:
         raise DatasheetError(f"{config.name}: the runs of {row['name']} held different netlists: {sorted(kinds)}")
