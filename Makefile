@@ -166,7 +166,8 @@ mode-change: netlists tb layout
 
 # TAILS (outside CI, recorded in doc/tails.md)
 # The long sweeps of the read, write and hold failure tails, one signoff run per bench and
-# corner, two at a time (1.3 GB each); a run that fails is recorded with its exit status,
+# corner, TAIL_JOBS at a time (1.1 to 1.3 GB each; the default is 2, and the sweep recorded
+# in doc/tails.md ran with TAIL_JOBS=5); a run that fails is recorded with its exit status,
 # not fatal, and benches/tails.py fails on a run that left no figure.
 .PHONY: tails tail-runs
 TAIL_JOBS ?= 2

@@ -58,10 +58,13 @@ The latch is sized so that its SQ-driven NMOS, with 0.95 V on its gate, carries 
 the current of the latch PMOS at VDDL 1.98 V. The locked corners run fs only at 70 C,
 and fs has the kit's slowest NMOS with its fast PMOS, so the ratio was measured at fs,
 0 C as well, with both devices' drains held at VDDL/2 (benches/lvlup_ratio.sp). With the
-kit's combined models, which signoff and every bench here load, it is 2.64 at fs, 0 C
-and 2.33 at fs, 70 C without mismatch, 7.1 at sf, 0 C, and 2.66 for the lowest of 30
-samples at fs, 0 C (`signoff sim signoff/rawbit.toml lvlup_ratio --corner fs_hot,sf_cold`,
-schematic), so the sizes stay. Two hazards were seen on the way. The kit's older library
+kit's combined models, which signoff and every bench here load, it is 3.00 at fs, 0 C
+and 3.31 at fs, 70 C without mismatch, 7.48 at sf, 0 C, and 2.62 for the lowest of 30
+samples at fs, 0 C (the one-latch bench of "Bench: the latch ratio from four latches",
+schematic), so the sizes stay. This note first gave 2.64 and 2.33 at fs without mismatch;
+the four-latch deck of the same tree (commit b043ef8, `--samples 0`, fs_hot, VDDL 1.98 V,
+VDDM 0.95 V) gives 3.31 too, so those two figures came from no run of this circuit that
+can be found, and are replaced (review X4). Two hazards were seen on the way. The kit's older library
 (libs.tech/ngspice/sky130.lib.spice, section fs) gives only 1.27 for the same devices at
 fs, 0 C. In both model sets a finger of 2.52 um or wider falls in a bin where the NMOS at
 0.95 V carries less than a tenth of the current of a 2.2 um finger, so the set NMOS must not
@@ -597,6 +600,146 @@ and 38 with no data in the window, while 8 cells had lost their 1 and 6 were not
 written 0, so part of the count is the cell's own hold and write at that spread.
 Runs: build/tails of a clone of commit f8e6702, schematic leaves (read: extracted
 slice's bit line and kit buffers), seeds fixed by the rows.
+
+## Bench: the latch ratio from four latches
+benches/lvlup_ratio.sp took "NMOS plus PMOS" and "PMOS alone" from separate rk_lvlup
+instances. Without mismatch the instances are equal and the figure was each latch's ratio,
+but in the 30-sample rows every instance has its own draw, so the figure was
+(I_N,a + I_P,a - I_P,b) / I_P,b, no latch's ratio (review X3). The bench now has one latch
+a side and sweeps SQ from 0 to VDDM on it in one .dc, so both points carry the same draw;
+the sweep has a third point at 2 VDDM because ngspice's FIND AT reads nothing at a sweep's
+last point. tests/test_lvlup_ratio.py runs the bench on a stand-in latch whose NMOS and
+PMOS scale with one per-instance draw, so each latch's ratio is exactly 3 (set) and 2.5
+(reset) whatever the draw; the bench returns them within 1e-4 at three seeds, and the old
+four-latch deck (tests/cases/lvlup_ratio_four_latches.sp) misses them by more than 1%. On
+the way: ngspice draws agauss again at each use of a .param inside a subcircuit, so the
+stand-in takes its draw once, as a node voltage. Figures, schematic latch, VDDL 1.98 V,
+VDDM 0.95 V (`signoff sim signoff/rawbit.toml lvlup_ratio`, and `--samples 0` with the
+rows' supplies for the nominal):
+
+| corner | nominal | lowest of 30 | greatest of 30 |
+|---|---|---|---|
+| tt | 4.90 | 4.31 | 5.45 |
+| ss_cold | 4.03 | 3.48 | 4.56 |
+| ff_hot | 5.58 | 4.99 | 6.11 |
+| sf_cold | 7.48 | 6.50 | 8.33 |
+| fs_hot | 3.31 | 2.94 | 3.67 |
+| fs, 0 C | 3.00 | 2.62 | 3.39 |
+
+The rows hold the 2x with 0.62 to spare at fs, 0 C. The same tree's four-latch deck gives
+3.31 at fs_hot without mismatch as well, so without mismatch both decks agree; the earlier
+2.33 and 2.64 of "rk_lvlup: set NMOS against the latch PMOS at fs, 0 C" were replaced there,
+and the schematic's notes beside the set and reset NMOS now give 3.0x at fs, 0 C.
+
+## Bench: a read stalled at mid-rail counted as correct
+The access decks (benches/inc/access_reads.spice) judged each DO bit's value at VDDL/2,
+so a DO that stops between the rails, as in a latch fight, read as correct with a small
+access figure (review X7); the column bench already judged at 0.3 and 0.7 of VDDL. A bit
+now reads 1 only above 0.7 VDDL and 0 only below 0.3 VDDL, so a bit between is wrong in
+both words, and read_errors counts it. The access time is still taken where DO crosses
+VDDL/2, but a read's figure counts only if its whole word is past 0.3 and 0.7 VDDL when
+the window closes (and had not crossed VDDL/2 when it opened); otherwise it is the whole window, a
+failing figure. rawbit/readtail.py judge_read likewise times the crossing at VDDL/2 and
+calls a read wrong unless DO is past 0.7 (or below 0.3) VDDL at the window's end, and the
+column bench (benches/inc/column_reads.spice), which already judged DO at 0.3 and 0.7,
+now also voids a read's access figure to the whole window when its DO value is wrong.
+Tests:
+tests/test_read_measures.py (a bit stalled at 0.55 and 0.45 VDDL in read 3 gives one
+error and the whole window; 0.75 reads, 0.25 does not; a column DO stalled at 0.55 or
+0.45 VDDL in any of reads 2 to 5 likewise) and tests/test_readtail.py (DO
+stalled at 0.55 or 0.45 VDDL is wrong or missing); the stalled cases fail on the old decks
+and the old judge_read. At tt every figure is as before, since no read stalls:
+
+| bench, condition | t_access_ns before | after | read_errors before, after |
+|---|---|---|---|
+| access_fast, tt 70 C | 1.15592 | 1.15592 | 0, 0 |
+| access_fast, tt 0 C | | 1.12355 | , 0 |
+| access_fast, tt, VDDL 1.62 V, VDDM 1.98 V | | 1.26487 | , 0 |
+| access_low, tt | 4.92359 | 4.92359 | 0, 0 |
+| access_low, tt, VDDL 1.98 V, VDDM 0.95 V | | 6.26477 | , 0 |
+| access_low, tt 0 C, VDDL 1.98 V, VDDM 0.95 V | | 7.83620 | , 0 |
+| column_fast, tt | 1.166 (datasheet, CI of 38dbf00) | 1.1661 | 0, 0 |
+
+The before figures are runs of the same commit's decks; the access time is worked out as
+before, so it changes only where a read fails.
+
+## Tests: fixtures that could not fail
+The mismatch fixture of tests/test_modelbench.py wrote the same read currents at every
+sweep point, so a parser that read the first point (T at 0, the stacks swapped) still
+passed; the negative tests of tests/test_read_measures.py passed whenever the deck failed
+for any reason (review X5). The fixture's currents now move along the sweep, with the
+known figures only at its last point (T at VDDM) and neither them nor the stacks swapped
+at its first, and the test asserts the last point; a parse_mismatch patched to read the
+first point, either way round, fails it. Each negative test now asserts its own error:
+the floating DO4's "check node do4", the failed fourth RE crossing (t_re_mid4) with reads
+2 and 3 still measured, and "no such vector as v(xcol.xslice.sq1)" and "...sq0" with DO
+still measured.
+
+## Simulation: the waves bench on gear
+The datasheet's read transient (doc/read_tt.png) came from the waves bench on the
+trapezoidal rule, which rings DO after each edge (review X2). Rerun at tt on this tree, DO4
+(the bit plotted) went up to 168 mV past VDDL and 51 mV below 0 V after its edges, 105 s of
+analysis. Gear at the default trtol of 7 left 31 mV after the rising edges (108 s); gear
+at trtol 1 settles DO4 onto its new rail within 3.3 mV (191 s of analysis, 210 s elapsed,
+4.14 GB), and the bench now runs with `.options method=gear trtol=1`. What remains past a
+rail is a kick before each DO edge: the latch node's fast edge couples through the output
+inverter's gate-drain capacitance before the inverter switches, 45 mV below 0 V and 16 mV
+above VDDL over all 16 bits in the whole run. It is the circuit's, not the integrator's:
+one schematic latch with a buf_1 and 5 fF on DO gives -20 mV at 20 ps steps and -51 mV
+(+24 mV) at 0.5 ps steps, under both gear and the trapezoidal rule. So the review's bound of
+10 mV past a rail holds after every edge but not for the kick before it, which a finer step
+only deepens. The bench prints the whole run's do_over_mv and do_under_mv, kicks included.
+Gear also moves the read's timing: the waves bench's own access figure is 1.111 ns on gear
+against 1.158 ns on the trapezoidal rule (4%); the bench times nothing.
+
+## Benches: access figures resolved in time
+The access benches time each read by integrating a step that rises when the last DO bit
+crosses VDDL/2, so a figure is placed only to within the time step at that crossing: the
+trapezoid puts the edge at the middle of the interval that holds it. With TMAX 0.5 ns and
+trtol 7 that interval was TMAX itself (100 ps at TMAX 0.1 ns, 25 ps at 25 ps; the
+truncation-error control never shortened it), so figures were off by up to a quarter
+nanosecond either way (review X1). Reruns of the signoff decks of commit b043ef8
+(extracted slice in the schematic array), each against a run at four times finer
+resolution, ngspice on one thread:
+
+| bench, corner | TMAX 0.5 ns (as in CI) | breakpoints chosen | 4x finer |
+|---|---|---|---|
+| access_fast, tt 70 C | 1.1559 (+4.8%), 87 s | 1.0978 (-0.5%), 141 s | 1.1035, 573 s |
+| access_fast, ss_cold 0 C | 1.6311 (-6.8%), 88 s | 1.7442 (-0.4%), 187 s | 1.7504, 550 s |
+| access_low, tt | 4.9236 (+5.9%), 158 s | 4.6514 (+0.03%), 307 s | 4.6502, 476 s |
+| access_low, ss_cold | 13.4304 (-1.1%), 138 s | 13.3963 (-1.35%), 377 s | 13.5791, 759 s |
+
+Figures in ns, error against the last column, then analysis time. Each timed read gets a
+PULSE source with a pulse count, a breakpoint every 40 ps (fast) or 100 ps (low) from RE's
+start over 3 ns (fast) or 20 ns (low); the rest of the run keeps TMAX 0.5 ns. After each
+breakpoint ngspice restarts at a tenth of the spacing, so a spacing b costs about 4.7
+points and keeps steps under 0.4 b. The 4x-finer runs had 10 and 25 ps (fast also TMAX
+0.125 ns outside). Tried at fast tt and not kept: 50 ps breakpoints, 1.0916 ns (-1.1%);
+trtol 1, what the whole-macro runs get from their XSPICE devices, 1.1209 ns (+1.6%) at
+1.7 times the time; TMAX 0.1 ns, 1.0505 ns (-4.8%); TMAX 25 ps, 1.1011 ns (-0.2%) at 5.6
+times. At ss_cold in the low mode the figure does not settle: 13.396, 13.443 and 13.579 ns
+at 100, 50 and 25 ps, with the interpolated DO crossings moving as much, so the edges
+themselves move, not only their timing; that case is open (a 12.5 ps run, about 30
+minutes, or a gear reference at a fine step, is next).
+
+Cost: about +46 s a fast run and +124 s a low run; with the model bench's two whole-array
+reads a corner, which copy these decks, about 40 CPU-minutes and 10 minutes of CI's wall
+time (some 87 minutes on a clean clone here, and past 100 on the slower machine that took
+98 minutes for the CI of issue 12). The breakpoints are therefore not yet in the access
+decks: they go in with the model's rewrite, whose agreement they move (tt low 4.92 to
+4.65 ns, ss_cold fast 1.63 to 1.74 ns) and whose own block decks run at TMAX 50 ps, in one
+step that pays for them. The access rows' figures in the README and datasheet are still at
+TMAX 0.5 ns, within 7% of the resolved figures and far inside the 5 and 100 ns limits.
+
+The column benches keep their TMAX (0.5 ns fast, 1 ns low) in any case: their 152 runs
+would cost about their 90 CPU-minutes again. At their slowest samples in the clean-clone
+CI of 38dbf00 a rerun at TMAX/4 read 15.38 against 15.54 ns (column_low, ss_cold, sample
+25, +1.1%), 1.18 against 1.28 ns (column_fast, fs_hot, sample 14, +8.5%) and 1.02 against
+1.07 ns (ff_hot, sample 22, +4.7%); the rows' reasons say so. The root cause is the
+measure: timing the last crossing by integrating a step limits it to half a time step
+whatever the setting; a WHEN measure on each bit, which interpolates between points, was
+not tried, and belongs to the same step as the breakpoints. Run
+folders /work/runs/resolution/var, base_* and conf_*.
 
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
