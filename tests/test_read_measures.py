@@ -39,10 +39,10 @@ def re_source(starts, samples):
     return "vre re 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def run_deck(tmp_path, name, include, params, sources, stop):
+def run_deck(tmp_path, name, include, params, sources, stop, tmax=20e-12):
     lines = [f"* {name}", ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items())]
     lines += sources + [f".include {os.path.join(ROOT, 'benches', 'inc', include)}",
-                        f".tran 10p {stop:.6g} 0 20p", ".end", ""]
+                        f".tran 10p {stop:.6g} 0 {tmax:.6g}", ".end", ""]
     deck = tmp_path / f"{name}.sp"
     deck.write_text("\n".join(lines))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
@@ -71,7 +71,7 @@ ACCESS_WORDS = [[1 - bit for bit in PATTERN], PATTERN, [1 - bit for bit in PATTE
 def access_run(tmp_path, delays, words=ACCESS_WORDS, name="access", drop=None, pulses=4):
     """delays[read][bit]: time from RE's start to that DO edge (None: the bit never moves)."""
     starts, samples = read_times(4)
-    params = {"vdd": VDD, "tc": CYCLE, "re": WINDOW}
+    params = {"vdd": VDD, "tc": CYCLE, "re": WINDOW, "tr": RISE}
     for index in range(4):
         params[f"t_re{index + 1}"] = starts[index]
         params[f"t_s{index + 1}"] = samples[index]
@@ -205,12 +205,15 @@ COLUMN_FIGURES = ["read_errors", "access_rise_ns", "access_fall_ns", "access_ris
                   "access_fall_row3_ns", "t_access_ns"]
 
 
-def column_run(tmp_path, delays, name="column", values=COLUMN_VALUES, sense=None, slice_name="xslice"):
+def column_run(tmp_path, delays, name="column", values=COLUMN_VALUES, sense=None, slice_name="xslice",
+               ramp=None, tmax=20e-12):
     """delays[read]: time from RE's start to the DO edge (None: DO never moves); the sense
-    lines switch 0.5 ns earlier, with sense[read] = (sq1, sq0) levels where given."""
+    lines switch 0.5 ns earlier, with sense[read] = (sq1, sq0) levels where given. With
+    ramp, DO is a B-source of time whose edges are straight ramps of that length, centred
+    on each edge, so that they set no breakpoints and fall between time points."""
     starts, samples = read_times(5)
     vddm = 1.0
-    params = {"vdd": VDD, "vddm": vddm, "tc": CYCLE, "re": WINDOW, "high_line": 0.7 * vddm,
+    params = {"vdd": VDD, "vddm": vddm, "tc": CYCLE, "re": WINDOW, "tr": RISE, "high_line": 0.7 * vddm,
               "low_line": 0.3 * vddm, "high_do": 0.7 * VDD, "low_do": 0.3 * VDD}
     for index in range(5):
         params[f"t_re{index + 1}"] = starts[index]
@@ -221,11 +224,20 @@ def column_run(tmp_path, delays, name="column", values=COLUMN_VALUES, sense=None
     sq1 = pwl([0] + [level[0] * vddm for level in sense], sense_edges)
     sq0 = pwl([0] + [level[1] * vddm for level in sense], sense_edges)
     # DO starts high, so that read 1 falls to 0
-    sources = [re_source(starts, samples),
-               f"vdo do 0 {pwl([VDD] + [value * VDD for value in values], edges)}",
+    if ramp is None:
+        do_source = f"vdo do 0 {pwl([VDD] + [value * VDD for value in values], edges)}"
+    else:
+        terms, level = [], 1
+        for edge, value in zip(edges, values):
+            if edge is not None and value != level:
+                step = f"min(max((time-{edge:.6g})/{ramp:.6g}+0.5, 0), 1)"
+                terms.append(("+" if value > level else "-") + step)
+                level = value
+        do_source = f"bdo do 0 V={VDD}*(1{''.join(terms)})"
+    sources = [re_source(starts, samples), do_source,
                ".subckt sense_lines", f"vsq1 sq1 0 {sq1}", f"vsq0 sq0 0 {sq0}", ".ends",
                ".subckt column_lines", f"{slice_name} sense_lines", ".ends", "xcol column_lines"]
-    return run_deck(tmp_path, name, "column_reads.spice", params, sources, samples[-1] + 5e-9)
+    return run_deck(tmp_path, name, "column_reads.spice", params, sources, samples[-1] + 5e-9, tmax)
 
 
 def test_column_known_answer(tmp_path):
@@ -234,6 +246,18 @@ def test_column_known_answer(tmp_path):
     assert errors == 0
     assert [rise, fall, rise0, fall3] == pytest.approx([1.15, 1.65, 2.25, 1.35], abs=0.01)
     assert access == pytest.approx(2.25, abs=0.01)
+
+
+def test_column_edge_placed_between_time_points(tmp_path):
+    """DO edges of 1 ns ramps, with no breakpoint on them, at the access decks' TMAX of 0.5 ns:
+    each read is timed where DO crosses VDDL/2, to within a picosecond, not to within the
+    time step around the crossing (review X1)."""
+    delays = [1.0e-9, 1.137e-9, 1.621e-9, 2.283e-9, 1.409e-9]
+    errors, rise, fall, rise0, fall3, access = figures(
+        *column_run(tmp_path, delays, ramp=1e-9, tmax=0.5e-9), COLUMN_FIGURES)
+    assert errors == 0
+    assert [rise, fall, rise0, fall3] == pytest.approx([1.087, 1.571, 2.233, 1.359], abs=0.001)
+    assert access == pytest.approx(2.233, abs=0.001)
 
 
 @pytest.mark.parametrize("slowest", [1, 2, 3, 4])

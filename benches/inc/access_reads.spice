@@ -22,32 +22,43 @@ bfull_a5a5 full_a5a5 0 V=u(v(do0)-{high_do}) + u({low_do}-v(do1)) + u(v(do2)-{hi
 .meas tran read_errors param='(16 - word_1) + (16 - word_2) + (16 - word_3) + (16 - word_4)'
 
 * ACCESS: RE AT THE PERIPHERY TO THE LATEST DO EDGE, READS 2 TO 4
-* The edge is timed where DO crosses VDDL/2: each crossed signal is 1 while every DO bit is
-* past VDDL/2 towards its word, so its integral over a window is the time left after the
-* latest crossing. A read counts only if its word is whole at 0.3 and 0.7 VDDL when the
-* window closes and had not crossed when it opened; otherwise, as for a bit that never
-* moves, the figure is the whole window, a failing figure rather than a failed measure.
-bmid_5a5a mid_5a5a 0 V=u({vdd/2}-v(do0)) + u(v(do1)-{vdd/2}) + u({vdd/2}-v(do2)) + u(v(do3)-{vdd/2})
-+ + u(v(do4)-{vdd/2}) + u({vdd/2}-v(do5)) + u(v(do6)-{vdd/2}) + u({vdd/2}-v(do7))
-+ + u({vdd/2}-v(do8)) + u(v(do9)-{vdd/2}) + u({vdd/2}-v(do10)) + u(v(do11)-{vdd/2})
-+ + u(v(do12)-{vdd/2}) + u({vdd/2}-v(do13)) + u(v(do14)-{vdd/2}) + u({vdd/2}-v(do15))
-bmid_a5a5 mid_a5a5 0 V=u(v(do0)-{vdd/2}) + u({vdd/2}-v(do1)) + u(v(do2)-{vdd/2}) + u({vdd/2}-v(do3))
-+ + u({vdd/2}-v(do4)) + u(v(do5)-{vdd/2}) + u({vdd/2}-v(do6)) + u(v(do7)-{vdd/2})
-+ + u(v(do8)-{vdd/2}) + u({vdd/2}-v(do9)) + u(v(do10)-{vdd/2}) + u({vdd/2}-v(do11))
-+ + u({vdd/2}-v(do12)) + u(v(do13)-{vdd/2}) + u({vdd/2}-v(do14)) + u(v(do15)-{vdd/2})
-bcrossed_5a5a crossed_5a5a 0 V=u(v(mid_5a5a)-15.5)
-bcrossed_a5a5 crossed_a5a5 0 V=u(v(mid_a5a5)-15.5)
-.save v(crossed_5a5a) v(crossed_a5a5)
+* dist_W is the least distance, in volts, by which any DO bit is past VDDL/2 towards word
+* W, so it rises through 0 when the last bit crosses; a WHEN measure on lead_W places that
+* crossing by interpolating between time points, where the integral of a step had placed
+* it only to within the time step (review X1). gate holds lead_W below 0 until RE starts,
+* and force lifts it through 0 during one tr after the sampling edge, so that every window
+* has a rise to time: a read whose last bit never crosses is timed at the window's end, a
+* failing figure rather than a failed measure. A read counts only if its word is whole at
+* 0.3 and 0.7 VDDL when the window closes and had not crossed when it opened; otherwise,
+* as for a bit that never moves, the figure is the whole window.
+vgate gate 0 PWL(0 {-vdd} {t_re2} {-vdd} {t_re2+tr} {vdd} {t_s2+2*tr} {vdd} {t_s2+3*tr} {-vdd}
++ {t_re3} {-vdd} {t_re3+tr} {vdd} {t_s3+2*tr} {vdd} {t_s3+3*tr} {-vdd}
++ {t_re4} {-vdd} {t_re4+tr} {vdd} {t_s4+2*tr} {vdd} {t_s4+3*tr} {-vdd})
+vforce force 0 PWL(0 {-vdd} {t_s2} {-vdd} {t_s2+tr} {vdd} {t_s2+2*tr} {-vdd}
++ {t_s3} {-vdd} {t_s3+tr} {vdd} {t_s3+2*tr} {-vdd} {t_s4} {-vdd} {t_s4+tr} {vdd} {t_s4+2*tr} {-vdd})
+bdist_5a5a dist_5a5a 0 V=
++ min(min(min(min({vdd/2}-v(do0), v(do1)-{vdd/2}), min({vdd/2}-v(do2), v(do3)-{vdd/2})),
++ min(min(v(do4)-{vdd/2}, {vdd/2}-v(do5)), min(v(do6)-{vdd/2}, {vdd/2}-v(do7)))),
++ min(min(min({vdd/2}-v(do8), v(do9)-{vdd/2}), min({vdd/2}-v(do10), v(do11)-{vdd/2})),
++ min(min(v(do12)-{vdd/2}, {vdd/2}-v(do13)), min(v(do14)-{vdd/2}, {vdd/2}-v(do15)))))
+bdist_a5a5 dist_a5a5 0 V=
++ min(min(min(min(v(do0)-{vdd/2}, {vdd/2}-v(do1)), min(v(do2)-{vdd/2}, {vdd/2}-v(do3))),
++ min(min({vdd/2}-v(do4), v(do5)-{vdd/2}), min({vdd/2}-v(do6), v(do7)-{vdd/2}))),
++ min(min(min(v(do8)-{vdd/2}, {vdd/2}-v(do9)), min(v(do10)-{vdd/2}, {vdd/2}-v(do11))),
++ min(min({vdd/2}-v(do12), v(do13)-{vdd/2}), min({vdd/2}-v(do14), v(do15)-{vdd/2}))))
+blead_5a5a lead_5a5a 0 V=min(max(v(force), v(dist_5a5a)), v(gate))
+blead_a5a5 lead_a5a5 0 V=min(max(v(force), v(dist_a5a5)), v(gate))
+.save v(dist_5a5a) v(dist_a5a5) v(lead_5a5a) v(lead_a5a5)
 .meas tran t_re_mid2 WHEN v(re)={vdd/2} RISE=2
 .meas tran t_re_mid3 WHEN v(re)={vdd/2} RISE=3
 .meas tran t_re_mid4 WHEN v(re)={vdd/2} RISE=4
-.meas tran open_2 FIND v(crossed_5a5a) AT={t_re2}
-.meas tran open_3 FIND v(crossed_a5a5) AT={t_re3}
-.meas tran open_4 FIND v(crossed_5a5a) AT={t_re4}
-.meas tran left_2 INTEG v(crossed_5a5a) FROM={t_re2} TO={t_s2}
-.meas tran left_3 INTEG v(crossed_a5a5) FROM={t_re3} TO={t_s3}
-.meas tran left_4 INTEG v(crossed_5a5a) FROM={t_re4} TO={t_s4}
-.meas tran access_word5_ns param='(open_2 < 0.5 && word_2 > 15.5 ? t_s2 - t_re_mid2 - left_2 : re*tc)*1e9'
-.meas tran access_word3_ns param='(open_3 < 0.5 && word_3 > 15.5 ? t_s3 - t_re_mid3 - left_3 : re*tc)*1e9'
-.meas tran access_word0_ns param='(open_4 < 0.5 && word_4 > 15.5 ? t_s4 - t_re_mid4 - left_4 : re*tc)*1e9'
+.meas tran open_2 FIND v(dist_5a5a) AT={t_re2}
+.meas tran open_3 FIND v(dist_a5a5) AT={t_re3}
+.meas tran open_4 FIND v(dist_5a5a) AT={t_re4}
+.meas tran edge_2 WHEN v(lead_5a5a)=0 RISE=LAST FROM={t_re2} TO={t_s2+2*tr}
+.meas tran edge_3 WHEN v(lead_a5a5)=0 RISE=LAST FROM={t_re3} TO={t_s3+2*tr}
+.meas tran edge_4 WHEN v(lead_5a5a)=0 RISE=LAST FROM={t_re4} TO={t_s4+2*tr}
+.meas tran access_word5_ns param='(open_2 < 0 && word_2 > 15.5 ? edge_2 - t_re_mid2 : re*tc)*1e9'
+.meas tran access_word3_ns param='(open_3 < 0 && word_3 > 15.5 ? edge_3 - t_re_mid3 : re*tc)*1e9'
+.meas tran access_word0_ns param='(open_4 < 0 && word_4 > 15.5 ? edge_4 - t_re_mid4 : re*tc)*1e9'
 .meas tran t_access_ns param='max(access_word5_ns, max(access_word3_ns, access_word0_ns))'

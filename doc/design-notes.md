@@ -877,6 +877,66 @@ whatever the setting; a WHEN measure on each bit, which interpolates between poi
 not tried, and belongs to the same step as the breakpoints. Run
 folders /work/runs/resolution/var, base_* and conf_*.
 
+## Benches: the access edge interpolated between time points
+The section above traced part of the access error to the measure: the integral of a step
+at the last DO crossing places that crossing only to within the time step around it. The
+access and column decks now time each read with a WHEN measure on a lead signal, the least
+distance by which any DO bit is past VDDL/2 towards the word (one bit in the column), which
+interpolates the crossing between time points; a gate and a force source give every window
+a rise, so a read that never completes is still timed at the window's end and judged by
+its word. A known-answer test puts 1 ns DO ramps with no breakpoint on them between time
+points at TMAX 0.5 ns: the new measure reads each edge within 1 ps, the former one read
+all four 123 ps late (tests/test_read_measures.py, the column edge test, run on both).
+
+Measured on the column bench (extracted slice in a schematic column, no mismatch), ngspice
+on one thread, run folders /work/runs/res2/col and coll, on the sources of commit 95fa599
+with the measures above; figures in ns, the slowest of the four timed reads, each against
+the finest run of its kind:
+
+| column_fast, tt | step integral | WHEN | iterations |
+|---|---|---|---|
+| TMAX 0.5 ns (as in CI) | 1.1661 (+2.7%) | 1.1616 (+2.6%) | 4,765 |
+| TMAX 0.125 ns | 1.1919 (+5.0%) | 1.1528 (+1.8%) | |
+| TMAX 31.25 ps | 1.1461 (+0.9%) | 1.1324 (-0.02%) | |
+| TMAX 7.8125 ps (reference) | 1.1356 | 1.1326 | |
+| breakpoints 40 ps over 3 ns | 1.1371 | 1.1342 (+0.14%) | 8,490 |
+| breakpoints 100 ps over 3 ns | 1.1337 | 1.1292 (-0.30%) | 6,130 |
+| breakpoints 200 ps over 3 ns | 1.1374 | 1.1425 (+0.87%) | 5,392 |
+
+So at TMAX 0.5 ns the edges themselves are late by 2.6%, not only their timing: the
+interpolated measure alone does not resolve the figure, and the breakpoints stay. With it,
+100 ps breakpoints hold every read of this run within 0.8% of the reference (40 ps: 0.5%;
+200 ps: 1.5% on one read) at 29% more iterations than TMAX 0.5 ns alone, where 40 ps cost
+78%. The whole-array decks are next: the same pair of settings, 100 ps fast and 250 ps low,
+against runs at four times finer breakpoints, at tt and ss_cold in both modes.
+
+The low mode at ss_cold still does not settle. column_low at ss_cold, WHEN measure:
+
+| setting | figure | iterations |
+|---|---|---|
+| TMAX 1 ns (as in CI) | 13.857 | |
+| breakpoints 250 ps over 20 ns, TMAX 1 ns outside | 14.081 | 9,855 |
+| breakpoints 100 ps, TMAX 1 ns outside | 14.098 | 15,885 |
+| breakpoints 62.5 ps, TMAX 0.25 ns outside | 14.119 | 28,297 |
+| breakpoints 25 ps, TMAX 0.25 ns outside | 14.291 | 52,007 |
+
+From 100 to 25 ps the figure moves by 1.4%, against 0.12% from 250 to 100 ps. In the 100 ps
+run of the falling read, SQ0 crosses VDDM/2 11.83 ns after RE and DO crosses VDDL/2 2.27 ns
+later: the level-up latch, pulled by an SQ that swings to 0.95 V against a 1.8 V cross-pair,
+takes a fifth of the figure, and a regenerating latch started from a small imbalance is the
+part of the read most sensitive to the integration error. Which of the two moves between
+100 and 25 ps was not measured: the 25 ps probe run was stopped (next section). This case
+stays open as it was, best figure -1.35% at low ss_cold (whole array, 100 ps against 25 ps).
+
+## Record: a clean-clone CI killed by runs beside it
+The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
+its rerun, started at 13:33, failed with `ngspice: exit code -9` on six rows (macro_fast and
+macro_low at tt, one access_low run): the kernel killed whole-array runs when the column
+runs of the section above, four at a time, went beside CI's four whole-array runs. A
+column run holds 1.74 GB (resident size of column_fast ff_hot runs in that CI), not the
+0.35 GB a column with its row decoder held before the slice was extracted and the loads
+added, so four of them are 7 GB. The CI was restarted alone; nothing runs beside a CI.
+
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
 The machine was shut down while that work's hand-in was checked, and none of the commits
