@@ -925,17 +925,9 @@ run of the falling read, SQ0 crosses VDDM/2 11.83 ns after RE and DO crosses VDD
 later: the level-up latch, pulled by an SQ that swings to 0.95 V against a 1.8 V cross-pair,
 takes a fifth of the figure, and a regenerating latch started from a small imbalance is the
 part of the read most sensitive to the integration error. Which of the two moves between
-100 and 25 ps was not measured: the 25 ps probe run was stopped (next section). This case
+100 and 25 ps was not measured: the 25 ps probe run was stopped when CI's runs were killed
+beside it (main's design notes, Record: a clean-clone CI killed by runs beside it). This case
 stays open as it was, best figure -1.35% at low ss_cold (whole array, 100 ps against 25 ps).
-
-## Record: a clean-clone CI killed by runs beside it
-The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
-its rerun, started at 13:33, failed with `ngspice: exit code -9` on six rows (macro_fast and
-macro_low at tt, one access_low run): the kernel killed whole-array runs when the column
-runs of the section above, four at a time, went beside CI's four whole-array runs. A
-column run holds 1.74 GB (resident size of column_fast ff_hot runs in that CI), not the
-0.35 GB a column with its row decoder held before the slice was extracted and the loads
-added, so four of them are 7 GB. The CI was restarted alone; nothing runs beside a CI.
 
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
