@@ -13,14 +13,14 @@
 
 * TIME POINTS OVER THE READ WINDOWS
 * The measure interpolates the last DO crossing between time points, but at TMAX 0.5 ns
-* alone the DO edges themselves come late (2.6% at tt on the column bench), and the
-* integral of a step that timed them before was off by up to 7% (ss_cold). A breakpoint
-* every 40 ps holds the step under 16 ps, since ngspice restarts at a tenth of the spacing
-* after each: the whole-array figure within 0.5% of a run at 10 ps (tt and ss_cold, step
-* integral; design notes, access figures resolved in time). The breakpoints run for 3 ns
-* from RE of reads 2 to 4: the slowest locked corner's last edge comes 2.0 ns after RE
-* starts (ss_cold). The rest of the run keeps TMAX. Read 1 only sets DO and is not timed.
-.param wb=40p wspan=3n
+* alone the DO edges themselves come late (2.6% at tt on the column bench). A breakpoint
+* every 100 ps holds the step under 40 ps, since ngspice restarts at a tenth of the spacing
+* after each: the whole-array figure within 0.4% at tt and 0.8% at ss_cold, 0 C, of a run
+* at 25 ps with TMAX 0.125 ns, for about 15% more analysis (design notes, the access edge
+* interpolated between time points). The breakpoints run for 3 ns from RE of reads 2 to
+* 4: the slowest locked corner's last edge comes 2.0 ns after RE starts (ss_cold). The
+* rest of the run keeps TMAX. Read 1 only sets DO and is not timed.
+.param wb=100p wspan=3n
 vwin2 win2 0 PULSE(0 1 {t_re2} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})
 vwin3 win3 0 PULSE(0 1 {t_re3} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})
 vwin4 win4 0 PULSE(0 1 {t_re4} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})

@@ -13,16 +13,14 @@
 
 * TIME POINTS OVER THE READ WINDOWS
 * The measure interpolates the last DO crossing between time points, but at TMAX 0.5 ns
-* alone the DO edges themselves move, and the integral of a step that timed them before was
-* off by 6% at tt. A breakpoint every 100 ps holds the step under 40 ps, since ngspice
-* restarts at a tenth of the spacing after each: the whole-array figure within 0.03% of a
-* run at 25 ps at tt (step integral). The breakpoints run for 20 ns from RE of reads 2 to 4:
-* the slowest locked corner's last edge comes 13.7 ns after RE starts (ss_cold). At ss_cold
-* the DO edges still move by 1.35% between 100 and 25 ps, the level-up latch's slow
-* regeneration being the likely part (design notes, access figures resolved in time; the
-* access edge interpolated between time points). The rest of the run keeps TMAX. Read 1
-* only sets DO and is not timed.
-.param wb=100p wspan=20n
+* alone the DO edges themselves move. A breakpoint every 250 ps holds the step under
+* 100 ps, since ngspice restarts at a tenth of the spacing after each: the whole-array
+* figure within 0.2% at tt and at ss_cold of a run at 62.5 ps with TMAX 0.125 ns, for about
+* 50% more analysis (design notes, the access edge interpolated between time points). The
+* breakpoints run for 20 ns from RE of reads 2 to 4: the slowest locked corner's last edge
+* comes 13.7 ns after RE starts (ss_cold). The rest of the run keeps TMAX. Read 1 only sets
+* DO and is not timed.
+.param wb=250p wspan=20n
 vwin2 win2 0 PULSE(0 1 {t_re2} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})
 vwin3 win3 0 PULSE(0 1 {t_re3} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})
 vwin4 win4 0 PULSE(0 1 {t_re4} {wb} {wb} {wb} {4*wb} {ceil(wspan/(4*wb))})

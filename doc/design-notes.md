@@ -907,8 +907,31 @@ So at TMAX 0.5 ns the edges themselves are late by 2.6%, not only their timing: 
 interpolated measure alone does not resolve the figure, and the breakpoints stay. With it,
 100 ps breakpoints hold every read of this run within 0.8% of the reference (40 ps: 0.5%;
 200 ps: 1.5% on one read) at 29% more iterations than TMAX 0.5 ns alone, where 40 ps cost
-78%. The whole-array decks are next: the same pair of settings, 100 ps fast and 250 ps low,
-against runs at four times finer breakpoints, at tt and ss_cold in both modes.
+78%.
+
+On the whole array, the access decks of the clean-clone CI of commit 95fa599 (extracted
+slice in a schematic array) with this measure and breakpoints over each timed window,
+each against a run at four times finer breakpoints with TMAX a quarter of the deck's
+outside them, four runs at a time, run folder /work/runs/res2/arr:
+
+| bench, corner | TMAX 0.5 ns, step integral (CI) | chosen setting, WHEN | 4x finer, WHEN |
+|---|---|---|---|
+| access_fast, tt 70 C | 1.1559, 91 s | 100 ps: 1.0992 (-0.37%), 107 s | 1.1033, 229 s |
+| access_fast, ss_cold 0 C | 1.6311, 100 s | 100 ps: 1.7343 (-0.78%), 110 s | 1.7479, 226 s |
+| access_low, tt | 4.9236, 142 s | 250 ps: 4.6333 (-0.17%), 207 s | 4.6413, 639 s |
+| access_low, ss_cold | 13.4304, 124 s | 250 ps: 13.3928 (-0.21%), 195 s | 13.4215, 608 s |
+
+Figures in ns, error against the last column, then analysis time (four runs at once, so
+times compare only within a column's conditions). Every word of every run is within 0.8%
+of its reference as well (largest: word 5 at fast ss_cold, -0.78%). Against the former
+setting, 40 ps fast and 100 ps low with the step integral, at +46 s and +124 s a run,
+this costs about +13 s a fast run and +68 s a low run: with the model bench's two
+whole-array reads at each of five corners, about 20 CPU-minutes for CI against 40. So
+the access decks take 100 ps over 3 ns fast and 250 ps over 20 ns low; the access rows'
+figures and the model's references move with them (fast tt 1.156 to 1.099 ns, fast
+ss_cold 1.631 to 1.734 ns, low tt 4.924 to 4.633 ns). The decks as committed were not
+yet run by signoff: the runs above are CI's run.sp with the committed measure and
+breakpoints written in (run folder's mk.py).
 
 The low mode at ss_cold still does not settle. column_low at ss_cold, WHEN measure:
 
@@ -926,8 +949,16 @@ later: the level-up latch, pulled by an SQ that swings to 0.95 V against a 1.8 V
 takes a fifth of the figure, and a regenerating latch started from a small imbalance is the
 part of the read most sensitive to the integration error. Which of the two moves between
 100 and 25 ps was not measured: the 25 ps probe run was stopped when CI's runs were killed
-beside it (main's design notes, Record: a clean-clone CI killed by runs beside it). This case
-stays open as it was, best figure -1.35% at low ss_cold (whole array, 100 ps against 25 ps).
+beside it (main's design notes, Record: a clean-clone CI killed by runs beside it).
+
+The whole array does the same. access_low at ss_cold with the WHEN measure read 13.393,
+13.422 and 13.578 ns at breakpoints of 250, 62.5 and 25 ps (the last two with TMAX
+0.125 ns outside; 195, 608 and 963 s): within 0.21% from 250 to 62.5 ps, then 1.16% more
+at 25 ps, so the chosen setting is -1.36% from the finest run. A breakpoint makes ngspice
+restart at first order, whose damping may slow a regenerating latch more the denser the
+breakpoints are, so the finest breakpoints need not be the best reference: a run at TMAX
+25 ps with no breakpoints (about 30 minutes alone) is next. The case stays open, best
+figure -1.36% at low ss_cold against 25 ps.
 
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
