@@ -72,8 +72,8 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 38dbf00 on 2026-12-25
-(`.ci/run` with an empty HOME, 4,621 s): `signoff run signoff/rawbit.toml` ended
+The figures below come from the clean-clone CI run of commit 95fa599 on 2026-12-25
+(`.ci/run` with an empty HOME, 4,964 s): `signoff run signoff/rawbit.toml` ended
 SIGNOFF PASS (41 of 41 items, faults 3 of 3) and `signoff run signoff/slice.toml`
 SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 17 of 17 rows, faults 2 of 2).
 Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
@@ -120,7 +120,7 @@ with every bit toggling in both directions.
 | Read data of those reads, whole array and one column, every sample | 0 | 0 | every corner they name | project rows, as above |
 | Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.69 / 11.7 ns | ss_cold | project rows, model (slice configuration) |
 | Hold SNM while the column writes (DT or DF at VDDM), 30 samples | at least 150 mV | 212 mV | fs_hot, sample 7 | project row, schematic |
-| Level-up latch: set NMOS against latch PMOS current, VDDM 0.95 V, VDDL 1.98 V, 30 samples | at least 2x | 2.99x / 2.66x | fs_hot / fs at 0 C, sample 30 | project rows, schematic |
+| Level-up latch: set NMOS against latch PMOS current, VDDM 0.95 V, VDDL 1.98 V, 30 samples | at least 2x | 2.94x / 2.62x | fs_hot / fs at 0 C, sample 15 | project rows, schematic |
 | Unresolved cells as the energy and standby windows open | 0 | 0 | tt | project rows |
 | Read-data latch idle 10 us, drift of DO | 10% of VDDL | 0.012% | fs_hot | schematic (project row) |
 | Read tail, low mode, VDDM 0.95 V, one bit (both stacks), 2 x 512 bits | at least 5 sigma | 9.02 sigma | sf_cold, sample 1 | project row, schematic leaves with the extracted slice's bit line |
@@ -209,9 +209,9 @@ signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would
 fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
 fits 2.6 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone of commit 38dbf00 with an empty HOME (2026-12-25, this
-8-core machine) ended exit 0 in 4,621 s (77.0 minutes) of wall time, with 446.1
-CPU-minutes of user and system time (433.0 and 13.1; the line `CI CPU time` at the end
+`.ci/run` on a clean clone of commit 95fa599 with an empty HOME (2026-12-25, this
+8-core machine) ended exit 0 in 4,964 s (82.7 minutes) of wall time, with 478.6
+CPU-minutes of user and system time (466.8 and 11.8; the line `CI CPU time` at the end
 of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
 finishes inside CI's 120 minutes), so both are missed; the row stays open in
 signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
@@ -221,53 +221,53 @@ largest one's peak memory).
 
 | configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| rawbit | main | macro_low | 6 | 102.1 | 18.1 | 4.62 |
-| rawbit | main | macro_fast | 5 | 82.3 | 17.3 | 4.62 |
-| rawbit | main | model | 5 | 27.4 | 5.3 | 4.23 |
-| rawbit | main | read_tail_low | 8 | 22.2 | 3.2 | 1.09 |
-| rawbit | main | access_low | 8 | 16.7 | 2.5 | 4.14 |
-| rawbit | main | access_fast | 12 | 15.3 | 1.7 | 4.14 |
-| rawbit | main | read_tail_fast | 4 | 11.9 | 3.2 | 1.09 |
-| rawbit | main | flow | 1 | 1.7 | 1.3 | 0.62 |
-| rawbit | main | energy | 1 | 0.5 | 0.8 | 4.14 |
-| rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
+| rawbit | main | access_fast | 12 | 17.5 | 2.0 | 4.14 |
+| rawbit | main | access_low | 8 | 18.0 | 2.6 | 4.14 |
+| rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
+| rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
+| rawbit | main | energy | 1 | 0.6 | 0.8 | 4.14 |
+| rawbit | main | flow | 1 | 1.5 | 1.2 | 0.62 |
+| rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
+| rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.04 |
+| rawbit | main | macro_fast | 5 | 88.0 | 18.2 | 4.62 |
+| rawbit | main | macro_low | 6 | 114.0 | 20.6 | 4.62 |
+| rawbit | main | model | 5 | 28.0 | 5.2 | 4.23 |
+| rawbit | main | read_tail_fast | 4 | 12.5 | 3.3 | 1.09 |
+| rawbit | main | read_tail_low | 8 | 24.6 | 3.2 | 1.09 |
 | rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | standby | 1 | 0.2 | 0.4 | 4.14 |
-| rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
-| rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
-| rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.05 |
-| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.1 | 1.3 | 4.14 |
+| rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
 | rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.91 |
+| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.2 | 1.4 | 4.14 |
 | rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | all | | 688 | 282.4 | | |
-| slice | main | column_low | 91 | 60.4 | 0.9 | 1.71 |
-| slice | main | column_fast | 61 | 30.1 | 0.7 | 1.71 |
-| slice | main | hold_tail | 10 | 18.6 | 2.0 | 1.30 |
-| slice | main | write_tail | 10 | 15.5 | 1.9 | 0.98 |
-| slice | main | model_fit | 5 | 4.6 | 1.5 | 2.64 |
-| slice | main | slice_rw | 5 | 1.6 | 0.4 | 0.53 |
-| slice | fault vg_driver_minimum_model | model_fit | 5 | 4.0 | 1.0 | 2.63 |
+| rawbit | all | | 688 | 307.0 | | |
+| slice | main | column_fast | 61 | 36.1 | 0.8 | 1.71 |
+| slice | main | column_low | 91 | 67.6 | 1.1 | 1.71 |
+| slice | main | hold_tail | 10 | 21.9 | 2.4 | 1.30 |
+| slice | main | model_fit | 5 | 4.4 | 1.4 | 2.64 |
+| slice | main | slice_rw | 5 | 1.5 | 0.4 | 0.53 |
+| slice | main | write_tail | 10 | 14.1 | 1.7 | 0.98 |
 | slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
-| slice | all | | 187 | 134.7 | | |
-| all | | | 875 | 417.1 | | |
+| slice | fault vg_driver_minimum_model | model_fit | 5 | 3.6 | 0.8 | 2.63 |
+| slice | all | | 187 | 149.2 | | |
+| all | | | 875 | 456.2 | | |
 
-The benches take 417.1 of the 446.1 CPU-minutes; the rest is the build, the unit
-tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 184.4
-CPU-minutes and set the wall time: eleven runs of up to 18 minutes, four at a time.
-The column benches are 90.5: 30 samples at each corner of their rows. The failure-tail
-rows added by the read-path work take 68.2 (read 34.1 in 12 runs of 1.1 GB, write 15.5
-and hold 18.6 in 10 runs each); against the clean-clone CI of commit e3bda79 (4,240 s,
-402.1 CPU-minutes) CI took 381 s and 44.0 CPU-minutes more. The read-tail runs take
-the main configuration's slots as its whole-array runs end. The same sources ran
-through three earlier clean-clone CI runs, in 5,045 and 5,094 s on 2026-12-24 and 5,401 s
-on 2026-12-25 (486.4, 490.1 and 507.1 CPU-minutes; their commits were lost,
-doc/design-notes.md, Record: commits lost at a machine shutdown), with every figure
-the same as in this run; the same bench runs took up to 28% more CPU there (column_low
-77.4 against 60.4 CPU-minutes in the run of 2026-12-25, the whole-macro runs 203.3 to
-221.6 against 184.4 here), so a run's cost on this machine varies by that much from one
-boot to the next.
+The benches take 456.2 of the 478.6 CPU-minutes; the rest is the build, the unit
+tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 202.0
+CPU-minutes and set the wall time: eleven runs of up to 21 minutes, four at a time.
+The column benches are 103.7: 30 samples at each corner of their rows. The failure-tail
+rows take 73.1 (read 37.1 in 12 runs of 1.1 GB, write 14.1 and hold 21.9 in 10 runs
+each). The review's repairs (X2 to X7) change no whole-array circuit or time step, and
+every figure but the latch ratio's (now from one latch a side) is as in the clean-clone
+CI of commit 38dbf00 (4,621 s, 446.1 CPU-minutes); the same benches took 5 to 17% more
+CPU here (macro_low 114.0 against 102.1 CPU-minutes, column_low 67.6 against 60.4), as
+a run's cost on this machine varies from one boot to the next: the same sources ran in
+5,045 to 5,401 s in three earlier clean-clone runs (doc/design-notes.md, Record: commits
+lost at a machine shutdown). An earlier run of this commit on the same day was killed
+by the kernel (`ngspice: exit code -9` on six rows) when four column runs of 1.74 GB
+were started beside it; it was restarted with nothing beside it (doc/design-notes.md,
+Record: a clean-clone CI killed by runs beside it).
 
 Where a whole-macro run spends its time, and the settings tried to make it cheaper, are
 in doc/design-notes.md (Simulation: where a whole-macro run spends its time). Six

@@ -741,6 +741,17 @@ whatever the setting; a WHEN measure on each bit, which interpolates between poi
 not tried, and belongs to the same step as the breakpoints. Run
 folders /work/runs/resolution/var, base_* and conf_*.
 
+## Record: a clean-clone CI killed by runs beside it
+The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
+its rerun, started at 13:33, failed with `ngspice: exit code -9` on six rows (macro_fast and
+macro_low at tt, one access_low run): the kernel killed whole-array runs when four column
+runs of a study of the access measure (on the branch of the model's rewrite) went beside
+CI's four whole-array runs and its two column runs. A column run holds 1.74 GB (resident
+size of column_fast ff_hot runs in that CI, as the README's cost table gives), not the
+0.35 GB that the notes on this machine give for a column with its row decoder, so four
+of them are 7 GB. The CI was restarted at 14:17 with nothing beside it and ended exit 0
+in 4,964 s.
+
 ## Record: commits lost at a machine shutdown
 The read-path work was committed on 2026-12-24 as a series of commits, the last ac83e0d.
 The machine was shut down while that work's hand-in was checked, and none of the commits
