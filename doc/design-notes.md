@@ -540,7 +540,7 @@ to a scale of 2.7 at ss_cold and fs at 0 C, so no fit could be made. From those 
 (at a scale of 3.4 to 4, up to 7 of 96 bits failed, the slowest arrivals 69 to 109 ns) the
 table was chosen again: lowest scales 3.6 to 5, where some 2 to 5% of bits fail. The read
 tails of one bit, two samples of 512 bits each (single runs of commit b55ee8e, schematic
-leaves with the extracted slice's bit line, run folders runs/lead/tails2):
+leaves with the extracted slice's bit line; their run folders have since been removed):
 
 | mode, corner | 0.42 um stacks | 0.84 um stacks |
 |---|---|---|
@@ -558,9 +558,9 @@ to the main one, where their 1.1 GB runs fill the four slots once the whole-arra
 
 ## Read energy of the wider read path (measured)
 The whole-array energy bench at tt on commit 641d73a gave 5.57 pJ against the estimate of
-5.6 to 5.7 pJ (5.10 pJ before), run folder runs/lead/energy_tt; with the same deck and
+5.6 to 5.7 pJ (5.10 pJ before); with the same deck and
 bypass off (signoff's [spice] options without bypass=1, a scratch copy of the
-configuration) 5.64 pJ on commit 129b5a3, run folder runs/lead/energy_tt_nobypass. The
+configuration) 5.64 pJ on commit 129b5a3 (both run folders since removed). The
 bypass option moves the figure by 1.3%, inside the 6 pJ limit either way; the CI keeps
 bypass=1.
 
@@ -571,7 +571,7 @@ its output at 1.42 V against a 1.62 V rail and 0 V input. Its draw is not the re
 tail: the buffer stands for the controller's drive of RE and PCB, which every bit
 shares. Fix: the RE and PCB buffers sit in a wrapper with mismatch_factor=0, as the
 write drivers already did; the row's read NORs, VG and WLR drivers keep their draws.
-Run folder runs/lead/tails4 (failed), runs/lead/tails5 (after).
+The run folders of both, before and after, have since been removed.
 
 ## Failure tails: the long sweeps at every corner
 `make tails` on the tree of commit f8e6702 (16 runs, five at a time, 51 minutes of wall
@@ -725,7 +725,7 @@ minutes, or a gear reference at a fine step, is next).
 Cost: about +46 s a fast run and +124 s a low run; with the model bench's two whole-array
 reads a corner, which copy these decks, about 40 CPU-minutes and 10 minutes of CI's wall
 time (some 87 minutes on a clean clone here, and past 100 on the slower machine that took
-98 minutes for the CI of issue 12). The breakpoints are therefore not yet in the access
+98 minutes for an earlier clean-clone CI). The breakpoints are therefore not yet in the access
 decks: they go in with the model's rewrite, whose agreement they move (tt low 4.92 to
 4.65 ns, ss_cold fast 1.63 to 1.74 ns) and whose own block decks run at TMAX 50 ps, in one
 step that pays for them. The access rows' figures in the README and datasheet are still at
