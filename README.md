@@ -260,8 +260,9 @@ The column benches are 103.7: 30 samples at each corner of their rows. The failu
 rows take 73.1 (read 37.1 in 12 runs of 1.1 GB, write 14.1 and hold 21.9 in 10 runs
 each). The review's repairs (X2 to X7) change no whole-array circuit or time step, and
 every figure but the latch ratio's (now from one latch a side) is as in the clean-clone
-CI of commit 38dbf00 (4,621 s, 446.1 CPU-minutes); the same benches took 5 to 17% more
-CPU here (macro_low 114.0 against 102.1 CPU-minutes, column_low 67.6 against 60.4), as
+CI of commit 38dbf00 (4,621 s, 446.1 CPU-minutes); the same benches took 2 to 20% more
+CPU here (macro_low 114.0 against 102.1 CPU-minutes, column_fast 36.1 against 30.1;
+write_tail alone 9% less), as
 a run's cost on this machine varies from one boot to the next: the same sources ran in
 5,045 to 5,401 s in three earlier clean-clone runs (doc/design-notes.md, Record: commits
 lost at a machine shutdown). An earlier run of this commit on the same day was killed
