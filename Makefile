@@ -164,17 +164,24 @@ mode-change: netlists tb layout
 	mkdir -p build/mode_change && mv build/mode_change.tree build/mode_change/tree.txt
 	$(PYTHON) benches/crossings.py build/crossings build/mode_change doc/crossings.md
 
-# TAILS (outside CI, recorded in doc/tails.md)
+# TAILS (outside CI, recorded in doc/tails.md and doc/tails-fill.md)
 # The long sweeps of the read, write and hold failure tails, one signoff run per bench and
 # corner, TAIL_JOBS at a time (1.1 to 1.3 GB each; the default is 2, and the sweep recorded
 # in doc/tails.md ran with TAIL_JOBS=5); a run that fails is recorded with its exit status,
-# not fatal, and benches/tails.py fails on a run that left no figure.
-.PHONY: tails tail-runs
+# not fatal, and benches/tails.py fails on a run that left no figure. `make tails-fill`
+# runs the low mode's tails that the first sweep left out (read at ff_hot and fs_hot,
+# write and hold at fs at 0 C), so that every corner of the low mode has all four.
+.PHONY: tails tails-fill tail-runs
 TAIL_JOBS ?= 2
 TAIL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 TAIL_RUNS := $(foreach c,tt ss_cold sf_cold fs_hot+temp_0,read_tail_low_full+$(c)) \
 	$(foreach c,ss_cold fs_hot+temp_0,read_tail_fast_full+$(c)) \
 	$(foreach b,write_tail_full hold_tail_full,$(foreach c,$(TAIL_CORNERS),$(b)+$(c)+vddm_lo_0.95))
+TAIL_FILL_RUNS := $(foreach c,ff_hot fs_hot,read_tail_low_full+$(c)) \
+	$(foreach b,write_tail_full hold_tail_full,$(b)+fs_hot+temp_0+vddm_lo_0.95)
+# The sweep's folder, and the runs that tail-runs makes in it
+TAIL_DIR := build/tails
+TAIL_SET = $(TAIL_RUNS)
 
 tails: netlists layout
 	rm -rf build/tails
@@ -183,21 +190,28 @@ tails: netlists layout
 	$(MAKE) -j $(TAIL_JOBS) tail-runs
 	$(PYTHON) benches/tails.py build/tails doc/tails.md $(TAIL_RUNS)
 
-tail-runs: $(addprefix build/tails/,$(addsuffix .status,$(TAIL_RUNS)))
+tails-fill: netlists layout
+	rm -rf build/tails-fill
+	@mkdir -p build/tails-fill
+	$(TREE_RECORD) > build/tails-fill/tree.txt
+	$(MAKE) -j $(TAIL_JOBS) tail-runs TAIL_DIR=build/tails-fill 'TAIL_SET=$(TAIL_FILL_RUNS)'
+	$(PYTHON) benches/tails.py build/tails-fill doc/tails-fill.md $(TAIL_FILL_RUNS)
+
+tail-runs: $(addprefix $(TAIL_DIR)/,$(addsuffix .status,$(TAIL_SET)))
 
 # The name holds BENCH+CORNER+NAME_VALUE...
-build/tails/%.status:
-	@mkdir -p build/tails
+$(TAIL_DIR)/%.status:
+	@mkdir -p $(TAIL_DIR)
 	@set -- $$(echo '$*' | tr '+' ' '); bench=$$1; corner=$$2; shift 2; at=""; \
 	for setting in "$$@"; do at="$$at --at $${setting%_*}=$${setting##*_}"; done; \
 	config=signoff/slice.toml; case $$bench in read_*) config=signoff/rawbit.toml;; esac; \
 	echo "signoff sim $$config $$bench --corner $$corner$$at"; \
 	signoff sim $$config $$bench --corner $$corner $$at -j 1 \
-		--out build/tails/$* > build/tails/$*.log 2>&1; echo $$? > $@
+		--out $(TAIL_DIR)/$* > $(TAIL_DIR)/$*.log 2>&1; echo $$? > $@
 
 # YIELD (outside CI, recorded in doc/yield.md)
-# The array's yield per mode, supply and corner from the committed record of the tails,
-# doc/tails.md (build/tails is not committed); no supply that the record lacks.
+# The array's yield per mode, supply and corner from the committed records of the tails,
+# doc/tails.md and doc/tails-fill.md (build/ is not committed); no supply that they lack.
 .PHONY: yield
 yield:
-	$(PYTHON) -m rawbit.tailyield doc/tails.md doc/yield.md
+	$(PYTHON) -m rawbit.tailyield doc/tails.md doc/tails-fill.md doc/yield.md

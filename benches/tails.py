@@ -1,4 +1,4 @@
-"""Gather the runs of `make tails` into doc/tails.md.
+"""Gather the runs of `make tails` into doc/tails.md (of `make tails-fill` into doc/tails-fill.md).
 
 Usage: python3 benches/tails.py TAILS_DIR OUTPUT [EXPECTED_RUN ...]
 
@@ -106,7 +106,8 @@ def document(folder, expected=()):
     order = list(BENCHES)
     runs.sort(key=lambda run: (order.index(run["bench"]), run["name"]))
     lines = ["# Failure tails", "",
-             "The long sweeps of the read, write and hold tail benches (`make tails`), one signoff "
+             "The long sweeps of the read, write and hold tail benches "
+             f"(`make {os.path.basename(os.path.normpath(folder))}`), one signoff "
              f"run per bench and corner, on the tree of commit {tree['commit']} ({tree['date']}). "
              "Each figure is the equivalent sigma of one bit (read) or one cell (write, hold) from "
              "the scaled-sigma fit of the failure counts at each mismatch scale; schematic leaves, "
