@@ -519,7 +519,7 @@ def gate_ff(body, node):
         fields = line.split()
         if len(fields) < 6 or fields[0][0] not in "xXmM" or fields[2] != node:
             continue
-        size = dict(re.findall(r"\b([WL])=([0-9.]+)", line))
+        size = {key.upper(): value for key, value in re.findall(r"\b([WLwl])=([0-9.]+)", line)}
         if "W" not in size or "L" not in size:
             raise BenchError(f"device {fields[0]}: no W or L")
         total += float(size["W"]) * float(size["L"]) * C_OX_FF_PER_UM2

@@ -154,6 +154,14 @@ def test_gate_capacitance_known_answer():
         gate_ff(GATES, "DO")
 
 
+def test_gate_capacitance_lower_case_sizes():
+    # signoff's schematic netlists write l= and w=, as xschem does
+    lower = GATES.replace(" L=", " l=").replace(" W=", " w=")
+    assert gate_ff(lower, "SQ1") == pytest.approx(3.2 * 0.15 * C_OX_FF_PER_UM2)
+    with pytest.raises(BenchError):
+        gate_ff(GATES.replace(" W=3.2", ""), "SQ1")
+
+
 # CELL MISMATCH SAMPLES
 # The deck's write timing: first ramp, second ramp, ramp length
 TIMING = (100e-9, 2.5e-6, 2e-6)
