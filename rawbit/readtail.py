@@ -41,6 +41,11 @@ SCALES = {
     ("low", "fs", 0): (3.6, 4.5, 6.0, 9.0),
     ("low", "tt", 27): (5.0, 6.3, 8.3, 12.5),
     ("low", "sf", 0): (5.0, 6.3, 8.3, 12.5),
+    # ff and fs at 70 C (make tails-fill) take the scales of their nearest measured
+    # corner, the fast NMOS of tt and sf and the slow NMOS of fs at 0 C, with no first
+    # runs of their own; the record's counts show how each scale fell
+    ("low", "ff", 70): (5.0, 6.3, 8.3, 12.5),
+    ("low", "fs", 70): (3.6, 4.5, 6.0, 9.0),
     # fast, fs at 0 C: no failure at 5, 0 and 1 in 128 at 6.3, 5 and 6 in 96 at 8.3, 32
     # and 39 in 96 at 12.5
     ("fast", "ss", 0): (8.5, 10.5, 13.0, 17.0),

@@ -215,10 +215,11 @@ def test_scale_plan_by_process_and_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "fs")
     monkeypatch.setenv("SIGNOFF_TEMP", "0.0")
     assert readtail.scale_plan("low") == readtail.SCALES[("low", "fs", 0)]
-    # fs at its locked 70 C has no scales of its own: the run fails
+    # fs at its locked 70 C has the low mode's scales (make tails-fill), not the fast mode's
     monkeypatch.setenv("SIGNOFF_TEMP", "70")
+    assert readtail.scale_plan("low") == readtail.SCALES[("low", "fs", 70)]
     with pytest.raises(BenchError):
-        readtail.scale_plan("low")
+        readtail.scale_plan("fast")
     monkeypatch.setenv("SIGNOFF_TEMP", "")
     with pytest.raises(BenchError):
         readtail.scale_plan("low")
