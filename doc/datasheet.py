@@ -766,25 +766,26 @@ def model_access_plot(models, model_error, limits, model_name, kind):
     return finish(fig, os.path.join(HERE, "model_access.png"), f"{model_name}; model, and transistors with the {kind}")
 
 
-TAILS_RECORD = os.path.join(HERE, "tails.md")
+TAILS_RECORDS = (os.path.join(HERE, "tails.md"), os.path.join(HERE, "tails-fill.md"))
 MARKERS = {"read": "o", "write": "s", "hold": "v", "hold_write_bias": "^"}
 
 
-def read_yield(record=TAILS_RECORD):
-    """The yield generator's figures from the committed record of the tails."""
+def read_yield(records=TAILS_RECORDS):
+    """The yield generator's figures from the committed records of the tails."""
     sys.path.insert(0, ROOT)
     try:
         from rawbit import tailyield
     except ImportError as error:
         raise DatasheetError(f"the yield generator rawbit/tailyield.py cannot be loaded ({error})")
-    with open(need_file(record)) as handle:
-        text = handle.read()
+    texts = []
+    for record in records:
+        with open(need_file(record)) as handle:
+            texts.append((shown(record), handle.read()))
     try:
-        _, figures, tree = tailyield.document(text, shown(record))
+        _, figures, trees = tailyield.document(texts)
     except tailyield.YieldError as error:
         raise DatasheetError(str(error))
-    name = f"`make tails` on the tree of commit {tree['commit']} ({tree['date']}), recorded in {shown(record)}"
-    return figures, name, tailyield
+    return figures, tailyield.record_names(trees), tailyield
 
 
 def yield_plot(figures, tails_name, tailyield):
@@ -838,7 +839,8 @@ def yield_lines(figures, tails_name, tailyield):
              f"{ARRAY_BITS} bits is (1 - P_bit)^{ARRAY_BITS} (doc/yield.md, `make yield`). "
              "The tails were measured at low-mode VDDM 0.95 V (read, write, hold) and fast-mode "
              "VDDM 1.62 V (read only); no other supply is given, and none is extrapolated: the "
-             "other supplies, and the lowest working VDDM, wait for the tail benches' VDDM steps.", "",
+             "fast mode's write and hold, the other supplies and the lowest working VDDM wait "
+             "for the tail benches' VDDM steps.", "",
              f"| Mode | VDDM (V) | Corner | log10 P_bit | Yield of {ARRAY_BITS} bits | Set by |",
              "|---|---|---|---|---|---|"]
     for row in figures:

@@ -8,6 +8,7 @@ from rawbit.model import ModelError, log10_array_loss, log10_p_bit, setting_mech
 from rawbit.tailyield import YieldError
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "tailyield_record.md")
+FILL = os.path.join(os.path.dirname(__file__), "cases", "tailyield_fill.md")
 
 
 def record():
@@ -70,10 +71,33 @@ def test_incomplete_corners_give_no_yield_and_say_why():
     assert set(fast["missing"]) == {"write", "hold", "hold_write_bias"}
     # the read at fs, 0 C is not the write and hold at fs_hot
     assert row_of(figures, "low", "fs_hot temp=0")["missing"]["write"] == "not measured"
-    text, _, tree = tailyield.document(record())
-    assert tree == {"commit": "f8e6702", "date": "2026-12-25"}
+    text, _, trees = tailyield.document([("case", record())])
+    assert [{key: tree[key] for key in ("commit", "date", "target")} for tree in trees] == [
+        {"commit": "f8e6702", "date": "2026-12-25", "target": "make tails"}]
     assert "| low | 0.95 | tt |" in text and "| 1 - 1.2e-33 | hold |" in text
     assert "not given: write not run, hold failed (exit 1)" in text
+
+
+def test_two_records_complete_a_corner_and_name_both_trees():
+    with open(FILL) as handle:
+        fill = handle.read()
+    text, figures, trees = tailyield.document([("first", record()), ("fill", fill)])
+    fs_cold = row_of(figures, "low", "fs_hot temp=0")
+    # read from the first record (-28.3), write and hold from the second
+    assert fs_cold["complete"] and fs_cold["sets"] == "hold"
+    assert fs_cold["log10_p_bit"] == pytest.approx(
+        math.log10(10 ** -28.3 + 10 ** -70.6 + 10 ** -16.4 + 10 ** -16.6), abs=0.06)
+    assert [tree["target"] for tree in trees] == ["make tails", "make tails-fill"]
+    assert "fill (`make tails-fill` on the tree of commit 75d2c4c" in text
+    assert "`make tails-fill` on the tree of commit 75d2c4c (2026-12-25), recorded in fill" in \
+        tailyield.record_names(trees)
+
+
+def test_a_tail_in_two_records_fails():
+    with pytest.raises(YieldError, match="also in first"):
+        tailyield.document([("first", record()), ("again", record())])
+    with pytest.raises(YieldError):
+        tailyield.document([])
 
 
 def test_a_bench_at_a_supply_of_no_mode_fails():
@@ -94,6 +118,7 @@ def test_a_bench_at_a_supply_of_no_mode_fails():
     ("| bench | run | tail | sigma | log10 P | failures at each scale |\n", ""),  # no header
     ("on the tree of commit f8e6702 (2026-12-25)", "on the tree"),  # no tree
     ("# Failure tails", "# Tails"),                               # not the record
+    ("(`make tails`)", "(make tails)"),                           # no make target
     ("| - | not run | - | - |", "| - | not run | - |"),           # a column short
     ("| - | not run | - | - |\n", "| - | not run | - | - |\nsee the log\n"),  # stray line
     ("| hold, VDDM 0.95 V | tt vddm_lo=0.95 | hold |", "| read, low mode, VDDM 0.95 V, limit 100 ns | tt | hold |"),
@@ -125,5 +150,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_command_writes_the_document(tmp_path):
+    assert tailyield.main([CASE, FILL, str(tmp_path / "yield.md")]) == 0
+    assert "tailyield_fill.md" in (tmp_path / "yield.md").read_text()
     assert tailyield.main([CASE, str(tmp_path / "yield.md")]) == 0
     assert (tmp_path / "yield.md").read_text().startswith("# Array yield from the measured tails")
