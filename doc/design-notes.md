@@ -601,7 +601,7 @@ written 0, so part of the count is the cell's own hold and write at that spread.
 Runs: build/tails of a clone of commit f8e6702, schematic leaves (read: extracted
 slice's bit line and kit buffers), seeds fixed by the rows.
 
-## Model: read access as C V / I terms (issue 16 part 3, first cut)
+## Model: read access as C V / I terms, first cut
 Read access is now t_row + t_on + C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup in
 rawbit/model.py, each term C V / I of a named driver, C from the netlist's loads and I
 fitted at the corner as k (V - V_T)^a to that block's delays (rawbit/modelbench.py).
@@ -719,6 +719,42 @@ estimates and temperature are the array's. One candidate is the array decks' TMA
 (Benches: read-data edges resolved by one or two time points); this is not checked on
 the present circuit, which needs whole-array runs. Open.
 
+## Model bench: device sizes in lower case
+The first `signoff sim signoff/rawbit.toml model` at tt on model-terms stopped after its
+block decks: "model: device XM1: no W or L". Cause: the load estimate read gate sizes
+with a pattern for W= and L=, which the unit test's netlist used, while signoff's
+schematic netlists write l= and w=, as xschem does. Fix: sizes are read in either case
+(rawbit/modelbench.py, gate_ff), with a test on a netlist in lower case.
+
+## Model: agreement with the resolved whole array
+Runs: `signoff sim signoff/rawbit.toml model --corner C` on model-terms (75d2c4c with
+the size parser of Model bench: device sizes in lower case), one tree copy a corner,
+extracted slice. The transistor figures are the bench's own whole-array reads, now timed
+by the interpolated measure with breakpoints over each read window (Benches: the access
+edge interpolated between time points). Signed errors in percent of the transistors'
+figure; the last column is the model against its own chain at VDDM 1.3 V, which no fit
+sees.
+
+| corner | mode | VDDM / VDDL | model | transistors | error | at 1.3 V |
+|---|---|---|---|---|---|---|
+| tt | fast | 1.8 / 1.8 | 1.116 ns | 1.114 ns | +0.2% | +2.5% |
+| tt | low | 1.0 / 1.8 | 4.512 ns | 4.633 ns | -2.6% | +2.5% |
+| ss_cold | fast | 1.62 / 1.62 | 1.794 ns | 1.734 ns | +3.5% | +4.5% |
+| ss_cold | low | 0.95 / 1.62 | 13.27 ns | 13.39 ns | -0.9% | +4.5% |
+| ff_hot | fast | 1.98 / 1.98 | 0.814 ns | 0.816 ns | -0.3% | +2.9% |
+| ff_hot | low | 1.05 / 1.98 | 2.290 ns | 2.329 ns | -1.7% | +2.9% |
+| fs_hot | fast | 1.62 / 1.62 | 1.377 ns | 1.360 ns | +1.3% | +2.0% |
+| fs_hot | low | 0.95 / 1.62 | 5.605 ns | 5.815 ns | -3.6% | +2.0% |
+| sf_cold | fast | 1.62 / 1.62 | 1.597 ns | 1.547 ns | +3.2% | +4.2% |
+| sf_cold | low | 0.95 / 1.62 | 12.38 ns | 12.47 ns | -0.7% | +4.2% |
+
+All ten are within 5% (largest +3.5%, ss_cold fast), and the model is within 4.5% of its
+chain at 1.3 V at every corner. The model's figures are those of the first cut; what
+moved is the reference: the whole array at TMAX 0.5 ns read 3.7% (tt fast) to 8.3% (tt
+low) slow, which was most of the gap that the first cut left open. Both signs remain in
+each mode. The skew rows' supply pairs are not among the model bench's reads, so they
+are not in this table.
+
 ## Yield: corners that the tail runs do not share
 The first yield from the measured tails (`make yield`, doc/yield.md from doc/tails.md of
 f8e6702) gives the array's yield at three corners only: tt, ss_cold and sf_cold at
@@ -727,8 +763,17 @@ but writes and holds at fs_hot, and holds at ff_hot where it does not read; and 
 mode has a read tail at 1.62 V but no write or hold tail there. A bit needs all four
 tails at one corner, temperature and VDDM, so those rows give only the measured sum as a
 floor (fs_hot's hold, 4.3e-17 a cell, is the largest figure of the record and has no read
-beside it). Fix, open: the tail runs of the next issue's VDDM steps take read, write and
-hold at the same corners and temperatures, both modes' supplies.
+beside it). Fix, for the low mode: `make tails-fill` (75d2c4c, TAIL_JOBS=3, recorded in
+doc/tails-fill.md) ran the four missing low-mode tails, the read at ff_hot and fs_hot
+(70 C) and the write and both holds at fs with 0 C, and `make yield` reads both records,
+refusing a tail that both hold. The low mode at VDDM 0.95 V now has a yield at all six
+conditions; the worst is fs_hot at 70 C, 1 - 1.7e-14, set by the idle hold (8.32
+sigma), and fs at 0 C is 1 - 3.6e-15, set by the hold under the column-write bias (8.51
+sigma). The read scales at ff and fs at 70 C were taken from the nearest measured
+corners with no first runs: fs at 70 C counted 0 of 768 at its lowest scale, 3.6, and
+8 of 512 at 4.5, so the fit rests on its three upper scales there. Open: the fast mode
+has no write or hold tail at its VDDM, so it has no yield; those runs need scales of
+their own at 1.62 V and wait for the tail benches' VDDM steps.
 
 ## Datasheet: the CI's model files hold the former model's laws
 `make datasheet RUN=/work/rk-ci/build/signoff` on model-terms (45f8b33) stopped at
@@ -931,7 +976,11 @@ the access decks take 100 ps over 3 ns fast and 250 ps over 20 ns low; the acces
 figures and the model's references move with them (fast tt 1.156 to 1.099 ns, fast
 ss_cold 1.631 to 1.734 ns, low tt 4.924 to 4.633 ns). The decks as committed were not
 yet run by signoff: the runs above are CI's run.sp with the committed measure and
-breakpoints written in (run folder's mk.py).
+breakpoints written in (run folder's mk.py). The model bench's own whole-array reads, on
+the committed decks through `signoff sim` at all five corners, gave the same figures to
+the fourth digit for the three runs above at the same conditions (fast ss_cold, low tt,
+low ss_cold; the fast tt run above is the access row's at 70 C, the model bench's at
+27 C) (Model: agreement with the resolved whole array).
 
 The low mode at ss_cold still does not settle. column_low at ss_cold, WHEN measure:
 
@@ -956,9 +1005,40 @@ The whole array does the same. access_low at ss_cold with the WHEN measure read 
 0.125 ns outside; 195, 608 and 963 s): within 0.21% from 250 to 62.5 ps, then 1.16% more
 at 25 ps, so the chosen setting is -1.36% from the finest run. A breakpoint makes ngspice
 restart at first order, whose damping may slow a regenerating latch more the denser the
-breakpoints are, so the finest breakpoints need not be the best reference: a run at TMAX
-25 ps with no breakpoints (about 30 minutes alone) is next. The case stays open, best
-figure -1.36% at low ss_cold against 25 ps.
+breakpoints are, so the finest breakpoints need not be the best reference.
+
+References by TMAX alone, no breakpoints, the same deck (run folder
+/work/runs/res2/arr, l_ss_tmax50 and l_ss_tmax25, beside three to five other runs):
+
+| setting | access_low, ss_cold | analysis |
+|---|---|---|
+| breakpoints 250 ps over 20 ns (chosen) | 13.393 ns | 195 s |
+| breakpoints 62.5 ps, TMAX 0.125 ns outside | 13.422 ns | 608 s |
+| breakpoints 25 ps, TMAX 0.125 ns outside | 13.578 ns | 963 s |
+| TMAX 50 ps everywhere | 13.393 ns | 983 s |
+| TMAX 25 ps everywhere | 13.401 ns | 1,966 s |
+
+The chosen setting is within 0.06% of TMAX 25 ps, twenty times finer than the deck's step
+and ten times finer than its breakpoints; the 25 ps breakpoints are the one run that
+stands apart (+1.3%), so the dense breakpoints themselves, not the latch's regeneration,
+moved that figure. The case is closed: every access figure at tt and ss_cold in both modes
+is within 0.8% of its rerun at four times finer breakpoints, and low ss_cold within 0.06%
+of TMAX 25 ps.
+
+The column rows keep their TMAX (0.5 ns fast, 1 ns low; resolving their 152 runs costs
+about their 90 CPU-minutes again). With the interpolated measure their slowest samples of
+the clean-clone CI of 95fa599, rerun on model-terms at the deck's TMAX and at a quarter of
+it (run folder /work/runs/colres, CI's sample headers with the worktree's bench, no
+breakpoints):
+
+| sample | deck's TMAX | TMAX / 4 | error | former measure (CI) |
+|---|---|---|---|---|
+| column_fast, fs_hot, sample 14 | 1.1935 ns, 30 s | 1.1897 ns, 52 s | +0.32% | 1.2819 ns |
+| column_fast, ff_hot, sample 22 | 1.0341 ns, 30 s | 1.0233 ns, 48 s | +1.06% | 1.0660 ns |
+| column_low, ss_cold, sample 25 | 15.551 ns, 37 s | 15.366 ns, 81 s | +1.21% | 15.544 ns |
+
+So the column rows read at most 1.2% slow at their slowest samples, against 8.5% with the
+former measure; their reasons give these bounds.
 
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
