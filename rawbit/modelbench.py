@@ -168,26 +168,25 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
-def read_bar_wire_ff():
-    """The read_bar line's wire estimate, from spice/rk_rowdec.spice."""
-    path = os.path.join(ROOT, "spice", "rk_rowdec.spice")
+def wire_ff(source, name):
+    """The capacitor NAME's wire estimate in fF, from spice/SOURCE."""
+    path = os.path.join(ROOT, "spice", source)
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if fields and fields[0].lower() == "cw_read_bar":
+            if fields and fields[0].lower() == name:
                 return spice_number(fields[3]) * 1e15
-    raise BenchError(f"{path}: no cw_read_bar")
+    raise BenchError(f"{path}: no {name}")
+
+
+def read_bar_wire_ff():
+    """The read_bar line's wire estimate."""
+    return wire_ff("rk_rowdec.spice", "cw_read_bar")
 
 
 def quad_wire_ff():
-    """The column wire estimate over the quads, from spice/rk_column.spice."""
-    path = os.path.join(ROOT, "spice", "rk_column.spice")
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields and fields[0].lower() == "cwq_qf":
-                return spice_number(fields[3]) * 1e15
-    raise BenchError(f"{path}: no cwq_qf")
+    """The column wire estimate over the quads."""
+    return wire_ff("rk_column.spice", "cwq_qf")
 
 
 def static_deck(env):
