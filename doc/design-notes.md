@@ -601,6 +601,187 @@ written 0, so part of the count is the cell's own hold and write at that spread.
 Runs: build/tails of a clone of commit f8e6702, schematic leaves (read: extracted
 slice's bit line and kit buffers), seeds fixed by the rows.
 
+## Model: read access as C V / I terms, first cut
+Read access is now t_row + t_on + C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup in
+rawbit/model.py, each term C V / I of a named driver, C from the netlist's loads and I
+fitted at the corner as k (V - V_T)^a to that block's delays (rawbit/modelbench.py).
+t_on is the charge that the read stack loses while WLR ramps, k_on t_edge (1/2 - F),
+with t_edge from the measured WLR and VG edges and F the stack's mean share of its full
+current over the ramp, measured in the static deck. The block decks also run at VDDM
+1.3 V, which no fit sees. Runs: `signoff sim signoff/slice.toml model_fit` at tt and
+ss_cold on model-terms (extracted slice). Against the chain of its own blocks the model
+is within -1.3 to +2.6% at tt and -2.2 to +3.9% at ss_cold at the fitted supplies, and
++2.5% and +4.5% at 1.3 V. The failures met on the way are below.
+
+## Model: the level-up latch without the slice's wires
+The first latch deck drove the xschem rk_sense and rk_lvlup, and C_LATCH was the gate
+oxide on LATCH_N (4.4 fF). At tt, VDDM 1.8 V, the deck's latch took 0.30 ns against the
+read path's 0.46 ns in the extracted slice. Cause: the drawn slice carries about 3.8 fF
+of extracted wire on LATCH_N (to VSS, VDDL, LATCH, SQ0 and DO), as much again as the
+gates. Fix: the latch deck reads the configuration's own rk_slice, and C_LATCH and C_SQ
+add the slice's extracted wire on their nets (8.1 and 6.4 fF).
+
+## Model: the latch deck's linear bit line
+The slice's latch deck first took its bit line down as a linear ramp, at the mean rate of
+the read path's bit line. At ss_cold, VDDM 0.95 V, its latch took 1.6 ns against the
+read path's 2.17 ns. Cause: the trip there is 0.22 V, where the read stack is in its
+linear region and the bit line slows, so the sense output rises slowly and the set NMOS
+(threshold near 0.8 V at ss_cold) turns on late; a ramp reaches the trip too fast.
+Fix: a plain cell with a VG driver reads each slice onto the rest of the bit line, as in
+the read path; the deck then gives 2.13 ns.
+
+## Model: one law for both directions of the latch
+The first latch law was a net current, set NMOS against latch PMOS, fitted to the slower
+of the two directions. The slower direction is the reset, and it gets faster at the
+higher VDDL (tt, 0.95 V: 0.74 ns at 1.62 V, 0.64 ns at 1.98 V), while the set gets
+slower (0.39, 0.40 ns): the fit drove the PMOS's share to zero. Cause: after the fight
+on LATCH, the reset waits for the latch PMOS alone to charge LATCH_N. Fix: the deck
+keeps both directions; reset less set gives the PMOS's current C VDDL / 2 / (t_reset -
+t_set) at each point, a line in VDDL, and the set's law is fitted with k_fight, the
+share of that current that the set direction sees. A full fight (k_fight 1) then missed
+the set at ss_cold, 0.95 V, by 22%: the set is 7% slower at VDDL 1.98 than at 1.62 V,
+where C VDDL / 2 grows by 22%, so the set direction gains from VDDL (the DO inverter's
+PMOS) more than the fight costs it. k_fight came out -0.2 at tt and -0.1 at ss_cold.
+
+## Model: one current law for the row path
+On the CI's block points (38dbf00), one law k (V - V_T)^a for RE to the later of WLR and
+VG missed the row delay by up to 9.8% at sf_cold, with errors of both signs. Cause: the
+row path is two drivers, the read NOR behind the fanout and the WLR driver behind the
+row inverter, with their own thresholds, and RE's edge comes from a buffer on VDDL.
+Fix: the chain measures RSEL, and t_row is t_select (t_RE, then C_SEL, the VG driver's
+and row inverter's gates) plus t_driver (C_WLR, 16 cells' WLR gates and the row wire).
+Without t_RE, t_select missed the 1.3 V check by 13.3% at ss_cold; with it, 4.9%. t_RE
+is one fitted constant a corner (0.155 ns at tt, 0.178 ns at ss_cold), not yet measured
+on its own.
+
+## Model: the turn-on from the read current's threshold
+The first t_on took the stack's threshold and exponent from the fitted I_read law
+(0.80 V and 1.58 at ss_cold), a ramp giving t_edge (1/2 - (1 - V_T / VDDM) / (a + 1)).
+It followed the chain's turn-on at 0.95 to 1.1 V (k_on 1.12) but gave 0.181 against
+0.105 ns at the 1.3 V check and 0.085 against 0.053 ns at 1.62 V. The static deck now
+measures F, the stack's share of its current over a WLR ramp with the bit line at VDDM
+(F = b (1 - v_on / VDDM); tt: b 0.45, v_on 0.66 V; ss_cold: 0.44, 0.70 V). This did not
+remove the excess (0.177 against 0.105 ns at 1.3 V, ss_cold) and k_on rose to 1.31:
+the cause is not the stack's law but the edge, which is not a ramp (a slow start behind
+the row inverter and a slow tail), so 10 to 90% over 0.8 overstates it at the higher
+supplies. Open; t_on is 2 to 7% of the access.
+
+## Model: the chain's edges at TMAX 0.5 ns
+The CI's block points show latch delays that jump between supplies (ff_hot: 0.719,
+0.720, 0.447 ns at 0.95, 1.02, 1.1 V): at TMAX 0.5 ns the sense and DO edges are crossed
+in one or two steps, as in the access benches (above). Fix: the chain and latch decks
+run at TMAX 50 ps. The chain, run to a fixed 150 ns, then took 260 s at ss_cold and the
+bench ran past its 6 minutes; it now ends 10 ns after 8 times the slowest point's static
+bit-line time (44 ns at ss_cold): the bench took 213 s at ss_cold and 130 s at tt, at
+3.1 GB (2.6 GB before: the seventh supply and the latch deck). With the VG driver fault
+(vg_driver_minimum_model) that stop came to 833 ns at ss_cold, some 17,000 steps at
+50 ps, and the run was stopped by hand; TMAX is now a thousandth of the run when that is
+longer than 50 ps (833 ps there), and the fault's bench took 178 s at ss_cold and gave
+a predicted fast access of 8.30 ns against the row's 5 ns (7.69 ns from the former
+model; a copy of model-terms with the fault's patch, not the fault check itself).
+
+## Model: agreement with the whole array, first cut
+Model: `signoff sim signoff/slice.toml model_fit` on model-terms (5bb2968 and after, the
+same decks), extracted slice, one corner at a time. Transistors: the whole-array reads
+of the model bench in the clean-clone CI of 38dbf00 (its model/*/model.json), and for
+the skew rows the access bench's skew rows in the same run (spec/values.csv). Signed
+errors, in percent of the transistors' figure; the last column is the model against its
+own chain of blocks at VDDM 1.3 V, which no fit saw.
+
+| corner | mode | VDDM / VDDL | model | transistors | error | at 1.3 V |
+|---|---|---|---|---|---|---|
+| tt | fast | 1.8 / 1.8 | 1.116 ns | 1.158 ns | -3.6% | +2.5% |
+| tt | low | 1.0 / 1.8 | 4.512 ns | 4.924 ns | -8.4% | +2.5% |
+| ss_cold | fast | 1.62 / 1.62 | 1.794 ns | 1.631 ns | +10.0% | +4.5% |
+| ss_cold | low | 0.95 / 1.62 | 13.27 ns | 13.43 ns | -1.2% | +4.5% |
+| ff_hot | fast | 1.98 / 1.98 | 0.814 ns | 0.800 ns | +1.8% | +2.9% |
+| ff_hot | low | 1.05 / 1.98 | 2.290 ns | 2.532 ns | -9.6% | +2.9% |
+| fs_hot | fast | 1.62 / 1.62 | 1.377 ns | 1.293 ns | +6.4% | +2.0% |
+| fs_hot | low | 0.95 / 1.62 | 5.605 ns | 5.855 ns | -4.3% | +2.0% |
+| sf_cold | fast | 1.62 / 1.62 | 1.597 ns | 1.595 ns | +0.1% | +4.2% |
+| sf_cold | low | 0.95 / 1.62 | 12.38 ns | 12.11 ns | +2.2% | +4.2% |
+| ss_cold, skew | low | 0.95 / 1.98 | 12.97 ns | 13.16 ns | -1.5% | |
+| sf_cold, skew | low | 0.95 / 1.98 | 12.20 ns | 12.41 ns | -1.7% | |
+| ff_hot, skew | fast | 1.98 / 1.62 | 0.954 ns | 1.033 ns | -7.6% | |
+| fs_hot, skew | fast | 1.98 / 1.62 | 1.143 ns | 1.167 ns | -2.1% | |
+
+All are within the locked 15%; six of the ten are within the 5% aimed at, against three
+before (the former model: 1.2 to 9.7% fast, 7.6 to 14.9% low, every low-mode error
+negative). The low mode's errors now have both signs, but tt and ff_hot, both at VDDM
+not among the fitted points, are 8 to 10% low, and ss_cold fast 10% high. The model is
+within 4.5% of its own chain at every fitted VDDM and at 1.3 V, so the gap is between
+the block decks and the whole array (ss_cold, 1.62 V: chain 1.726 ns, array 1.631 ns;
+tt, 1.02 V: chain 4.15 ns, while the array reads 4.92 ns at 1.0 V). The array's slowest
+read is word 5, a quad row, at every corner but ff_hot, so the drawn rows do not
+explain it; the chain now carries read_bar's 20 fF, and its RE buffer, DO load, wire
+estimates and temperature are the array's. One candidate is the array decks' TMAX of
+0.5 ns, which read 3.6% (low) and 6.7% (fast) slow against 50 ps in an earlier run
+(Benches: read-data edges resolved by one or two time points); this is not checked on
+the present circuit, which needs whole-array runs. Open.
+
+## Model bench: device sizes in lower case
+The first `signoff sim signoff/rawbit.toml model` at tt on model-terms stopped after its
+block decks: "model: device XM1: no W or L". Cause: the load estimate read gate sizes
+with a pattern for W= and L=, which the unit test's netlist used, while signoff's
+schematic netlists write l= and w=, as xschem does. Fix: sizes are read in either case
+(rawbit/modelbench.py, gate_ff), with a test on a netlist in lower case.
+
+## Model: agreement with the resolved whole array
+Runs: `signoff sim signoff/rawbit.toml model --corner C` on model-terms (75d2c4c with
+the size parser of Model bench: device sizes in lower case), one tree copy a corner,
+extracted slice. The transistor figures are the bench's own whole-array reads, now timed
+by the interpolated measure with breakpoints over each read window (Benches: the access
+edge interpolated between time points). Signed errors in percent of the transistors'
+figure; the last column is the model against its own chain at VDDM 1.3 V, which no fit
+sees.
+
+| corner | mode | VDDM / VDDL | model | transistors | error | at 1.3 V |
+|---|---|---|---|---|---|---|
+| tt | fast | 1.8 / 1.8 | 1.116 ns | 1.114 ns | +0.2% | +2.5% |
+| tt | low | 1.0 / 1.8 | 4.512 ns | 4.633 ns | -2.6% | +2.5% |
+| ss_cold | fast | 1.62 / 1.62 | 1.794 ns | 1.734 ns | +3.5% | +4.5% |
+| ss_cold | low | 0.95 / 1.62 | 13.27 ns | 13.39 ns | -0.9% | +4.5% |
+| ff_hot | fast | 1.98 / 1.98 | 0.814 ns | 0.816 ns | -0.3% | +2.9% |
+| ff_hot | low | 1.05 / 1.98 | 2.290 ns | 2.329 ns | -1.7% | +2.9% |
+| fs_hot | fast | 1.62 / 1.62 | 1.377 ns | 1.360 ns | +1.3% | +2.0% |
+| fs_hot | low | 0.95 / 1.62 | 5.605 ns | 5.815 ns | -3.6% | +2.0% |
+| sf_cold | fast | 1.62 / 1.62 | 1.597 ns | 1.547 ns | +3.2% | +4.2% |
+| sf_cold | low | 0.95 / 1.62 | 12.38 ns | 12.47 ns | -0.7% | +4.2% |
+
+All ten are within 5% (largest +3.5%, ss_cold fast), and the model is within 4.5% of its
+chain at 1.3 V at every corner. The model's figures are those of the first cut; what
+moved is the reference: the whole array at TMAX 0.5 ns read 3.7% (tt fast) to 8.3% (tt
+low) slow, which was most of the gap that the first cut left open. Both signs remain in
+each mode. The skew rows' supply pairs are not among the model bench's reads, so they
+are not in this table.
+
+## Yield: corners that the tail runs do not share
+The first yield from the measured tails (`make yield`, doc/yield.md from doc/tails.md of
+f8e6702) gives the array's yield at three corners only: tt, ss_cold and sf_cold at
+low-mode VDDM 0.95 V. Cause: `make tails` reads at fs with 0 C (the kit's slowest NMOS)
+but writes and holds at fs_hot, and holds at ff_hot where it does not read; and the fast
+mode has a read tail at 1.62 V but no write or hold tail there. A bit needs all four
+tails at one corner, temperature and VDDM, so those rows give only the measured sum as a
+floor (fs_hot's hold, 4.3e-17 a cell, is the largest figure of the record and has no read
+beside it). Fix, for the low mode: `make tails-fill` (75d2c4c, TAIL_JOBS=3, recorded in
+doc/tails-fill.md) ran the four missing low-mode tails, the read at ff_hot and fs_hot
+(70 C) and the write and both holds at fs with 0 C, and `make yield` reads both records,
+refusing a tail that both hold. The low mode at VDDM 0.95 V now has a yield at all six
+conditions; the worst is fs_hot at 70 C, 1 - 1.7e-14, set by the idle hold (8.32
+sigma), and fs at 0 C is 1 - 3.6e-15, set by the hold under the column-write bias (8.51
+sigma). The read scales at ff and fs at 70 C were taken from the nearest measured
+corners with no first runs: fs at 70 C counted 0 of 768 at its lowest scale, 3.6, and
+8 of 512 at 4.5, so the fit rests on its three upper scales there. Open: the fast mode
+has no write or hold tail at its VDDM, so it has no yield; those runs need scales of
+their own at 1.62 V and wait for the tail benches' VDDM steps.
+
+## Datasheet: the CI's model files hold the former model's laws
+`make datasheet RUN=/work/rk-ci/build/signoff` on model-terms (45f8b33) stopped at
+rawbit/spec/model/ff_hot/model.json: unknown law 't0+k*(V-vt)^a'. Cause: the model bench
+of the CI of 38dbf00 wrote the former model's laws, which the C V / I model does not
+read. Fix: the generator refuses such a file with its reason; the datasheet is written
+again from a CI run of this branch's model bench (or MODEL= a folder of its model.json).
+
 ## Bench: the latch ratio from four latches
 benches/lvlup_ratio.sp took "NMOS plus PMOS" and "PMOS alone" from separate rk_lvlup
 instances. Without mismatch the instances are equal and the figure was each latch's ratio,
@@ -740,6 +921,124 @@ measure: timing the last crossing by integrating a step limits it to half a time
 whatever the setting; a WHEN measure on each bit, which interpolates between points, was
 not tried, and belongs to the same step as the breakpoints. Run
 folders /work/runs/resolution/var, base_* and conf_*.
+
+## Benches: the access edge interpolated between time points
+The section above traced part of the access error to the measure: the integral of a step
+at the last DO crossing places that crossing only to within the time step around it. The
+access and column decks now time each read with a WHEN measure on a lead signal, the least
+distance by which any DO bit is past VDDL/2 towards the word (one bit in the column), which
+interpolates the crossing between time points; a gate and a force source give every window
+a rise, so a read that never completes is still timed at the window's end and judged by
+its word. A known-answer test puts 1 ns DO ramps with no breakpoint on them between time
+points at TMAX 0.5 ns: the new measure reads each edge within 1 ps, the former one read
+all four 123 ps late (tests/test_read_measures.py, the column edge test, run on both).
+
+Measured on the column bench (extracted slice in a schematic column, no mismatch), ngspice
+on one thread, run folders /work/runs/res2/col and coll, on the sources of commit 95fa599
+with the measures above; figures in ns, the slowest of the four timed reads, each against
+the finest run of its kind:
+
+| column_fast, tt | step integral | WHEN | iterations |
+|---|---|---|---|
+| TMAX 0.5 ns (as in CI) | 1.1661 (+2.7%) | 1.1616 (+2.6%) | 4,765 |
+| TMAX 0.125 ns | 1.1919 (+5.0%) | 1.1528 (+1.8%) | |
+| TMAX 31.25 ps | 1.1461 (+0.9%) | 1.1324 (-0.02%) | |
+| TMAX 7.8125 ps (reference) | 1.1356 | 1.1326 | |
+| breakpoints 40 ps over 3 ns | 1.1371 | 1.1342 (+0.14%) | 8,490 |
+| breakpoints 100 ps over 3 ns | 1.1337 | 1.1292 (-0.30%) | 6,130 |
+| breakpoints 200 ps over 3 ns | 1.1374 | 1.1425 (+0.87%) | 5,392 |
+
+So at TMAX 0.5 ns the edges themselves are late by 2.6%, not only their timing: the
+interpolated measure alone does not resolve the figure, and the breakpoints stay. With it,
+100 ps breakpoints hold every read of this run within 0.8% of the reference (40 ps: 0.5%;
+200 ps: 1.5% on one read) at 29% more iterations than TMAX 0.5 ns alone, where 40 ps cost
+78%.
+
+On the whole array, the access decks of the clean-clone CI of commit 95fa599 (extracted
+slice in a schematic array) with this measure and breakpoints over each timed window,
+each against a run at four times finer breakpoints with TMAX a quarter of the deck's
+outside them, four runs at a time, run folder /work/runs/res2/arr:
+
+| bench, corner | TMAX 0.5 ns, step integral (CI) | chosen setting, WHEN | 4x finer, WHEN |
+|---|---|---|---|
+| access_fast, tt 70 C | 1.1559, 91 s | 100 ps: 1.0992 (-0.37%), 107 s | 1.1033, 229 s |
+| access_fast, ss_cold 0 C | 1.6311, 100 s | 100 ps: 1.7343 (-0.78%), 110 s | 1.7479, 226 s |
+| access_low, tt | 4.9236, 142 s | 250 ps: 4.6333 (-0.17%), 207 s | 4.6413, 639 s |
+| access_low, ss_cold | 13.4304, 124 s | 250 ps: 13.3928 (-0.21%), 195 s | 13.4215, 608 s |
+
+Figures in ns, error against the last column, then analysis time (four runs at once, so
+times compare only within a column's conditions). Every word of every run is within 0.8%
+of its reference as well (largest: word 5 at fast ss_cold, -0.78%). Against the former
+setting, 40 ps fast and 100 ps low with the step integral, at +46 s and +124 s a run,
+this costs about +13 s a fast run and +68 s a low run: with the model bench's two
+whole-array reads at each of five corners, about 20 CPU-minutes for CI against 40. So
+the access decks take 100 ps over 3 ns fast and 250 ps over 20 ns low; the access rows'
+figures and the model's references move with them (fast tt 1.156 to 1.099 ns, fast
+ss_cold 1.631 to 1.734 ns, low tt 4.924 to 4.633 ns). The decks as committed were not
+yet run by signoff: the runs above are CI's run.sp with the committed measure and
+breakpoints written in (run folder's mk.py). The model bench's own whole-array reads, on
+the committed decks through `signoff sim` at all five corners, gave the same figures to
+the fourth digit for the three runs above at the same conditions (fast ss_cold, low tt,
+low ss_cold; the fast tt run above is the access row's at 70 C, the model bench's at
+27 C) (Model: agreement with the resolved whole array).
+
+The low mode at ss_cold still does not settle. column_low at ss_cold, WHEN measure:
+
+| setting | figure | iterations |
+|---|---|---|
+| TMAX 1 ns (as in CI) | 13.857 | |
+| breakpoints 250 ps over 20 ns, TMAX 1 ns outside | 14.081 | 9,855 |
+| breakpoints 100 ps, TMAX 1 ns outside | 14.098 | 15,885 |
+| breakpoints 62.5 ps, TMAX 0.25 ns outside | 14.119 | 28,297 |
+| breakpoints 25 ps, TMAX 0.25 ns outside | 14.291 | 52,007 |
+
+From 100 to 25 ps the figure moves by 1.4%, against 0.12% from 250 to 100 ps. In the 100 ps
+run of the falling read, SQ0 crosses VDDM/2 11.83 ns after RE and DO crosses VDDL/2 2.27 ns
+later: the level-up latch, pulled by an SQ that swings to 0.95 V against a 1.8 V cross-pair,
+takes a fifth of the figure, and a regenerating latch started from a small imbalance is the
+part of the read most sensitive to the integration error. Which of the two moves between
+100 and 25 ps was not measured: the 25 ps probe run was stopped when CI's runs were killed
+beside it (main's design notes, Record: a clean-clone CI killed by runs beside it).
+
+The whole array does the same. access_low at ss_cold with the WHEN measure read 13.393,
+13.422 and 13.578 ns at breakpoints of 250, 62.5 and 25 ps (the last two with TMAX
+0.125 ns outside; 195, 608 and 963 s): within 0.21% from 250 to 62.5 ps, then 1.16% more
+at 25 ps, so the chosen setting is -1.36% from the finest run. A breakpoint makes ngspice
+restart at first order, whose damping may slow a regenerating latch more the denser the
+breakpoints are, so the finest breakpoints need not be the best reference.
+
+References by TMAX alone, no breakpoints, the same deck (run folder
+/work/runs/res2/arr, l_ss_tmax50 and l_ss_tmax25, beside three to five other runs):
+
+| setting | access_low, ss_cold | analysis |
+|---|---|---|
+| breakpoints 250 ps over 20 ns (chosen) | 13.393 ns | 195 s |
+| breakpoints 62.5 ps, TMAX 0.125 ns outside | 13.422 ns | 608 s |
+| breakpoints 25 ps, TMAX 0.125 ns outside | 13.578 ns | 963 s |
+| TMAX 50 ps everywhere | 13.393 ns | 983 s |
+| TMAX 25 ps everywhere | 13.401 ns | 1,966 s |
+
+The chosen setting is within 0.06% of TMAX 25 ps, twenty times finer than the deck's step
+and ten times finer than its breakpoints; the 25 ps breakpoints are the one run that
+stands apart (+1.3%), so the dense breakpoints themselves, not the latch's regeneration,
+moved that figure. The case is closed: every access figure at tt and ss_cold in both modes
+is within 0.8% of its rerun at four times finer breakpoints, and low ss_cold within 0.06%
+of TMAX 25 ps.
+
+The column rows keep their TMAX (0.5 ns fast, 1 ns low; resolving their 152 runs costs
+about their 90 CPU-minutes again). With the interpolated measure their slowest samples of
+the clean-clone CI of 95fa599, rerun on model-terms at the deck's TMAX and at a quarter of
+it (run folder /work/runs/colres, CI's sample headers with the worktree's bench, no
+breakpoints):
+
+| sample | deck's TMAX | TMAX / 4 | error | former measure (CI) |
+|---|---|---|---|---|
+| column_fast, fs_hot, sample 14 | 1.1935 ns, 30 s | 1.1897 ns, 52 s | +0.32% | 1.2819 ns |
+| column_fast, ff_hot, sample 22 | 1.0341 ns, 30 s | 1.0233 ns, 48 s | +1.06% | 1.0660 ns |
+| column_low, ss_cold, sample 25 | 15.551 ns, 37 s | 15.366 ns, 81 s | +1.21% | 15.544 ns |
+
+So the column rows read at most 1.2% slow at their slowest samples, against 8.5% with the
+former measure; their reasons give these bounds.
 
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
