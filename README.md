@@ -72,8 +72,8 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 95fa599 on 2026-12-25
-(`.ci/run` with an empty HOME, 4,964 s): `signoff run signoff/rawbit.toml` ended
+The figures below come from the clean-clone CI run of commit 3e736ba on 2026-12-25
+(`.ci/run` with an empty HOME, 5,840 s): `signoff run signoff/rawbit.toml` ended
 SIGNOFF PASS (41 of 41 items, faults 3 of 3) and `signoff run signoff/slice.toml`
 SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 17 of 17 rows, faults 2 of 2).
 Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
@@ -97,28 +97,28 @@ with every bit toggling in both directions.
 | Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in a schematic array |
-| Read access, fast mode | 5 ns | 1.67 ns | ss_cold at 70 C | extracted slice in a schematic array |
+| Read access, fast mode | 5 ns | 1.73 ns | ss_cold at 0 C | extracted slice in a schematic array |
 | Read access, low mode | 100 ns | 13.4 ns | ss_cold | extracted slice in a schematic array |
 | Write margin at 0.95 V | at least 200 mV | 319 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
 | Bit-line droop, low mode, one read window | 10% of VDDM | 1.79% | ff_hot | extracted slice in two schematic columns |
 | Standby current, VDDM 1.0 V | 100 nA | 13.9 nA | tt | extracted slice in a schematic array |
 | Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.57 pJ | tt | extracted slice in a schematic array |
-| Model read access against transistors, fast mode | 15% | 9.67% | tt | model against the bench's own whole-array read |
-| Model read access against transistors, low mode | 15% | 14.89% | ff_hot | model against the bench's own whole-array read |
+| Model read access against transistors, fast mode | 15% | 3.45% | ss_cold | model against the bench's own whole-array read |
+| Model read access against transistors, low mode | 15% | 3.60% | fs_hot | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | tt | RTL simulation, Icarus |
 | Routed controller: DRC, antenna, open nets | 0 | 0 | | ORFS sky130hd |
 | Setup / hold slack, slow corner, 5% derate | 0 ns | 0.107 / 0.184 ns | ss_100C_1v60 | ORFS sky130hd, routed |
 | Setup / hold slack, fast corner, 5% derate | 0 ns | 2.842 / 0.130 ns | ff_n40C_1v95 | ORFS sky130hd, routed |
 | Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 13.2 ns | ss_cold | project row, extracted slice in a schematic array |
-| The same at fs, 0 C | 100 ns | 8.60 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
-| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.17 ns | fs_hot | project row, extracted slice in a schematic array |
-| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 15.5 ns | ss_cold, sample 25 | project row, extracted slice and kit buffers in a schematic column |
+| The same at fs, 0 C | 100 ns | 8.56 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
+| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.16 ns | fs_hot | project row, extracted slice in a schematic array |
+| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 15.6 ns | ss_cold, sample 25 | project row, extracted slice and kit buffers in a schematic column |
 | The same at fs, 0 C | 100 ns | 11.4 ns | fs_hot at 0 C, sample 27 | project row, extracted slice and kit buffers in a schematic column |
-| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.28 ns | fs_hot, sample 14 | project row, extracted slice and kit buffers in a schematic column |
+| Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.23 ns | fs_hot, sample 4 | project row, extracted slice and kit buffers in a schematic column |
 | Read data of those reads, whole array and one column, every sample | 0 | 0 | every corner they name | project rows, as above |
-| Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.69 / 11.7 ns | ss_cold | project rows, model (slice configuration) |
+| Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.79 / 13.3 ns | ss_cold | project rows, model (slice configuration) |
 | Hold SNM while the column writes (DT or DF at VDDM), 30 samples | at least 150 mV | 212 mV | fs_hot, sample 7 | project row, schematic |
 | Level-up latch: set NMOS against latch PMOS current, VDDM 0.95 V, VDDL 1.98 V, 30 samples | at least 2x | 2.94x / 2.62x | fs_hot / fs at 0 C, sample 15 | project rows, schematic |
 | Unresolved cells as the energy and standby windows open | 0 | 0 | tt | project rows |
@@ -132,10 +132,15 @@ with every bit toggling in both directions.
 | The same under the column-write bias | at least 5 sigma | 8.35 sigma | fs_hot, sample 2 | project row, schematic |
 
 Every read of every bench returned its data: the access, column, droop, energy and
-model benches count read errors, and all are 0. With the wider read stacks the model's
-error against the bench's own whole-array reads is 1.2% to 9.7% in the fast mode and
-7.6% to 14.9% in the low mode (14.9% at ff_hot, against the 15% of its row); its
-rewrite in the terms of its circuit is the next work (design notes).
+model benches count read errors, and all are 0. Every access read of the whole array is
+timed by a measure interpolated between time points, with breakpoints over each read
+window (100 ps fast, 250 ps low), within 0.8% of reruns at four times finer resolution
+(design notes, Benches: the access edge interpolated between time points); the fast
+mode's slowest read is now ss at 0 C (1.73 ns, against 1.64 ns at 70 C). The model's
+error against the bench's own whole-array reads is -0.3% to +3.5% in the fast mode and
+-3.6% to -0.7% in the low mode at the five corners (signed, in percent of the
+transistors' figure; the datasheet's model table), and within 4.5% of its own chain of
+block decks at VDDM 1.3 V, which no fit sees.
 
 The model (rawbit/model.py) is fitted at each corner from block simulations that the
 model bench makes there. Read access is the sum of its physical terms,
@@ -178,8 +183,8 @@ is 596.35 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array 
 row decoder would take about 28,400 um2 (an estimate, layout/README.md).
 
 Planted faults, each a patch that signoff applies to a copy: read_stack_gate (droop 104%
-at ff_hot), vg_driver_minimum (read access 7.76 ns at ss_cold, 0 C, and, as
-vg_driver_minimum_model, the model's fitted access 7.69 ns at ss_cold), wle_with_wen
+at ff_hot), vg_driver_minimum (read access 8.01 ns at ss_cold, 0 C, and, as
+vg_driver_minimum_model, the model's fitted access 8.30 ns at ss_cold), wle_with_wen
 (10,417 failures of the controller bench) and, in the slice, slice_dt_df_swap (LVS). All
 five were caught in the run above.
 
@@ -225,9 +230,9 @@ signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would
 fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
 fits 2.6 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone of commit 95fa599 with an empty HOME (2026-12-25, this
-8-core machine) ended exit 0 in 4,964 s (82.7 minutes) of wall time, with 478.6
-CPU-minutes of user and system time (466.8 and 11.8; the line `CI CPU time` at the end
+`.ci/run` on a clean clone of commit 3e736ba with an empty HOME (2026-12-25, this
+8-core machine) ended exit 0 in 5,840 s (97.3 minutes) of wall time, with 534.0
+CPU-minutes of user and system time (520.3 and 13.6; the line `CI CPU time` at the end
 of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
 finishes inside CI's 120 minutes), so both are missed; the row stays open in
 signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
@@ -237,54 +242,58 @@ largest one's peak memory).
 
 | configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| rawbit | main | access_fast | 12 | 17.5 | 2.0 | 4.14 |
-| rawbit | main | access_low | 8 | 18.0 | 2.6 | 4.14 |
+| rawbit | main | access_fast | 12 | 21.3 | 2.2 | 4.14 |
+| rawbit | main | access_low | 8 | 27.1 | 3.9 | 4.14 |
 | rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
 | rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
-| rawbit | main | energy | 1 | 0.6 | 0.8 | 4.14 |
-| rawbit | main | flow | 1 | 1.5 | 1.2 | 0.62 |
+| rawbit | main | energy | 1 | 0.7 | 1.0 | 4.14 |
+| rawbit | main | flow | 1 | 1.6 | 1.2 | 0.62 |
 | rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
 | rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.04 |
-| rawbit | main | macro_fast | 5 | 88.0 | 18.2 | 4.62 |
-| rawbit | main | macro_low | 6 | 114.0 | 20.6 | 4.62 |
-| rawbit | main | model | 5 | 28.0 | 5.2 | 4.23 |
-| rawbit | main | read_tail_fast | 4 | 12.5 | 3.3 | 1.09 |
-| rawbit | main | read_tail_low | 8 | 24.6 | 3.2 | 1.09 |
+| rawbit | main | macro_fast | 5 | 93.4 | 19.7 | 4.62 |
+| rawbit | main | macro_low | 6 | 112.6 | 20.9 | 4.62 |
+| rawbit | main | model | 5 | 42.6 | 9.2 | 4.23 |
+| rawbit | main | read_tail_fast | 4 | 13.4 | 3.5 | 1.09 |
+| rawbit | main | read_tail_low | 8 | 25.5 | 3.4 | 1.09 |
 | rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
-| rawbit | main | standby | 1 | 0.2 | 0.4 | 4.14 |
+| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.14 |
 | rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
 | rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.91 |
-| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.2 | 1.4 | 4.14 |
+| rawbit | fault vg_driver_minimum | access_fast | 1 | 1.7 | 1.9 | 4.14 |
 | rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | all | | 688 | 307.0 | | |
-| slice | main | column_fast | 61 | 36.1 | 0.8 | 1.71 |
-| slice | main | column_low | 91 | 67.6 | 1.1 | 1.71 |
-| slice | main | hold_tail | 10 | 21.9 | 2.4 | 1.30 |
-| slice | main | model_fit | 5 | 4.4 | 1.4 | 2.64 |
-| slice | main | slice_rw | 5 | 1.5 | 0.4 | 0.53 |
-| slice | main | write_tail | 10 | 14.1 | 1.7 | 0.98 |
+| rawbit | all | | 688 | 340.9 | | |
+| slice | main | column_fast | 61 | 34.4 | 0.9 | 1.71 |
+| slice | main | column_low | 91 | 71.7 | 1.0 | 1.71 |
+| slice | main | hold_tail | 10 | 22.0 | 2.4 | 1.30 |
+| slice | main | model_fit | 5 | 11.8 | 3.5 | 3.07 |
+| slice | main | slice_rw | 5 | 1.9 | 0.5 | 0.53 |
+| slice | main | write_tail | 10 | 15.2 | 1.8 | 0.98 |
 | slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
-| slice | fault vg_driver_minimum_model | model_fit | 5 | 3.6 | 0.8 | 2.63 |
-| slice | all | | 187 | 149.2 | | |
-| all | | | 875 | 456.2 | | |
+| slice | fault vg_driver_minimum_model | model_fit | 5 | 12.4 | 3.0 | 3.07 |
+| slice | all | | 187 | 169.3 | | |
+| all | | | 875 | 510.3 | | |
 
-The benches take 456.2 of the 478.6 CPU-minutes; the rest is the build, the unit
-tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 202.0
+The benches take 510.3 of the 534.0 CPU-minutes; the rest is the build, the unit
+tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 206.0
 CPU-minutes and set the wall time: eleven runs of up to 21 minutes, four at a time.
-The column benches are 103.7: 30 samples at each corner of their rows. The failure-tail
-rows take 73.1 (read 37.1 in 12 runs of 1.1 GB, write 14.1 and hold 21.9 in 10 runs
-each). The review's repairs (X2 to X7) change no whole-array circuit or time step, and
-every figure but the latch ratio's (now from one latch a side) is as in the clean-clone
-CI of commit 38dbf00 (4,621 s, 446.1 CPU-minutes); the same benches took 2 to 20% more
-CPU here (macro_low 114.0 against 102.1 CPU-minutes, column_fast 36.1 against 30.1;
-write_tail alone 9% less), as
-a run's cost on this machine varies from one boot to the next: the same sources ran in
-5,045 to 5,401 s in three earlier clean-clone runs (doc/design-notes.md, Record: commits
-lost at a machine shutdown). An earlier run of this commit on the same day was killed
-by the kernel (`ngspice: exit code -9` on six rows) when four column runs of 1.74 GB
-were started beside it; it was restarted with nothing beside it (doc/design-notes.md,
-Record: a clean-clone CI killed by runs beside it).
+The column benches are 106.1: 30 samples at each corner of their rows. The failure-tail
+rows take 76.1 (read 38.9 in 12 runs of 1.1 GB, write 15.2 and hold 22.0 in 10 runs
+each). Against the clean-clone CI of commit 95fa599 (4,964 s, 478.6 CPU-minutes), what
+this run added is the access decks' breakpoints over each read window (access_fast
+17.5 to 21.3, access_low 18.0 to 27.1 CPU-minutes) and the model's rewrite: its block
+decks run the latch at both ends of VDDL and every block at VDDM 1.3 V as well, so the
+model bench took 42.6 CPU-minutes against 28.0 (with its whole-array reads at the
+breakpoints), model_fit 11.8 against 4.4, and the planted fault that runs model_fit
+12.4 against 3.6; that fault runs after the slice's rows, so its 746 s of faults stage
+add to the wall time. The whole-macro runs, whose sources did not change, took 6% more
+(macro_fast, 93.4 against 88.0) and 1% less (macro_low, 112.6 against 114.0) than there,
+as a run's cost on this machine varies from one boot to the next: the same sources ran in 5,045 to 5,401 s in three
+earlier clean-clone runs (doc/design-notes.md, Record: commits lost at a machine
+shutdown). An earlier run of commit 95fa599 was killed by the kernel (`ngspice: exit
+code -9` on six rows) when four column runs of 1.74 GB were started beside it
+(doc/design-notes.md, Record: a clean-clone CI killed by runs beside it); this run had
+nothing beside it.
 
 Where a whole-macro run spends its time, and the settings tried to make it cheaper, are
 in doc/design-notes.md (Simulation: where a whole-macro run spends its time). Six

@@ -1040,6 +1040,17 @@ breakpoints):
 So the column rows read at most 1.2% slow at their slowest samples, against 8.5% with the
 former measure; their reasons give these bounds.
 
+## Benches: the fast mode's slowest read moved to 0 C
+In the clean-clone CI of 3e736ba, the first with the access reads resolved in time, the
+fast mode's slowest whole-array read is ss at 0 C, 1.734 ns, against 1.635 ns at 70 C;
+at TMAX 0.5 ns the same runs read 1.631 and 1.673 ns, so the step had made the hot read
+look the slower. The locked row read_access_fast gives "above about 1.2 V the slow
+corner is slowest hot" as the reason for running both temperatures; that reason comes
+from the unresolved reads and no longer holds at 1.62 V, but the row runs 0 and 70 C at
+every corner, so its figure is the slowest either way. The locked file is not edited;
+the planted fault's row access_fast_slowest, which runs ss at 0 C alone, now gives the
+resolved figures as its reason.
+
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
 its rerun, started at 13:33, failed with `ngspice: exit code -9` on six rows (macro_fast and
