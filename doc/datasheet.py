@@ -293,6 +293,7 @@ SCOPES = {"macro_fast": WHOLE_ARRAY, "macro_low": WHOLE_ARRAY, "access_fast": WH
           "access_low": WHOLE_ARRAY, "standby": WHOLE_ARRAY, "energy": WHOLE_ARRAY,
           "waves": WHOLE_ARRAY, "mode_change": WHOLE_ARRAY,
           "column_fast": "a schematic column", "column_low": "a schematic column",
+          "write_setup_fast": "a schematic column", "write_setup_low": "a schematic column",
           "droop": "two schematic columns", "slice_rw": "the schematic row decoder",
           "wm": "schematic cells", "snm": "schematic cells", "snm_write_bias": "schematic cells",
           "lvlup_ratio": "schematic latches",

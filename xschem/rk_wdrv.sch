@@ -79,7 +79,7 @@ C {devices/lab_wire.sym} 250 320 0 0 {name=l8 sig_type=std_logic lab=NOT_DF}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l9 sig_type=std_logic lab=STACK_F}
 C {sky130_fd_pr/pfet_01v8.sym} -400 220 0 0 {name=M1
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,11 +92,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -380 220 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-T {minimum: one
-NAND input} -370 250 0 0 0.2 0.2 {}
+T {a minimum pfet is too
+slow at sf_cold 0.95 V} -370 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 390 0 0 {name=M2
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,74 +109,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -380 390 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {minimum: one
-NAND input} -430 420 0 1 0.2 0.2 {}
+T {NOT WD down with mismatch
+at ss_cold 0.95 V} -430 420 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -440 0 0 {name=M3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -140 -440 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {minimum: drives
-one inverter} -130 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -440 0 0 {name=M4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -440 0 1 {name=l13 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 150 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -270 0 0 {name=M5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -270 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 150 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M6
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 150 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M7
 L=0.15
 W=1.26
 nf=1
@@ -190,9 +125,77 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} -140 -440 0 1 {name=l12 sig_type=std_logic lab=VDDM}
+T {output gates up
+at sf_cold 0.95 V} -130 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -440 0 0 {name=M4
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -440 0 1 {name=l13 sig_type=std_logic lab=VDDM}
+T {output gates up
+at sf_cold 0.95 V} 150 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -270 0 0 {name=M5
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {stack down with mismatch
+at ss_cold 0.95 V} 150 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M6
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {stack down with mismatch
+at ss_cold 0.95 V} 150 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M7
+L=0.15
+W=3.78
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 420 -440 0 1 {name=l16 sig_type=std_logic lab=VDDM}
-T {40 fF up in 0.4 ns at ss_cold
-1.62 V, 4.3 ns at sf_cold 0.95 V} 450 -410 0 0 0.2 0.2 {}
+T {60 fF to 90% in 4 ns
+at sf_cold 0.95 V} 450 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -270 0 0 {name=M8
 L=0.15
 W=0.84
@@ -212,7 +215,7 @@ T {40 fF back to 0 in 0.46 ns
 at ss_cold 1.62 V} 450 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -160 220 0 0 {name=M9
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,57 +228,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -140 220 0 1 {name=l18 sig_type=std_logic lab=VDDM}
-T {minimum: drives
-one inverter} -130 250 0 0 0.2 0.2 {}
+T {output gates up
+at sf_cold 0.95 V} -130 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=M10
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 220 0 1 {name=l19 sig_type=std_logic lab=VDDM}
-T {minimum: drives one inverter} 150 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 390 0 0 {name=M11
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 390 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 510 0 0 {name=M12
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 510 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {minimum: drives one inverter} 150 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=M13
 L=0.15
 W=1.26
 nf=1
@@ -289,9 +244,60 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 120 220 0 1 {name=l19 sig_type=std_logic lab=VDDM}
+T {output gates up
+at sf_cold 0.95 V} 150 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 390 0 0 {name=M11
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 390 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {stack down with mismatch
+at ss_cold 0.95 V} 150 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 510 0 0 {name=M12
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 510 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {stack down with mismatch
+at ss_cold 0.95 V} 150 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=M13
+L=0.15
+W=3.78
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l22 sig_type=std_logic lab=VDDM}
-T {40 fF up in 0.4 ns at ss_cold
-1.62 V, 4.3 ns at sf_cold 0.95 V} 450 250 0 0 0.2 0.2 {}
+T {60 fF to 90% in 4 ns
+at sf_cold 0.95 V} 450 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=M14
 L=0.15
 W=0.84

@@ -1051,6 +1051,49 @@ every corner, so its figure is the slowest either way. The locked file is not ed
 the planted fault's row access_fast_slowest, which runs ss at 0 C alone, now gives the
 resolved figures as its reason.
 
+## Write driver: data still moving as WLW rose in the low mode
+In the low mode at sf_cold the write data was not settled on DT and DF when the written
+row's WLW rose in back-to-back writes, so a write was no longer free of contention. No
+bench timed the data lines against WLW. The write_setup rows now do: every DT and DF of
+the 16 columns, in two back-to-back writes at the controller's timing, from the line's
+last entry within 10% of VDDM of its rail to WLW leaving 10% of VDDM, at least 0 ns
+(rawbit.writesetup; the measured column is the extracted slice, the other 15 are
+schematic leaves). On the former driver (`signoff sim` of write_setup_low at each corner,
+tree of 2026-12-26 with the former rk_wdrv):
+
+| corner | nominal (ns) | least of 30 samples at VDDL 1.62 and 1.98 V (ns) |
+|---|---|---|
+| tt | 7.58 | |
+| ff_hot | 8.83 | |
+| fs_hot | 7.88 | |
+| sf_cold | -4.44 | -11.75, all 60 below 0 |
+| ss_cold | 1.54 | -17.44, 50 of 60 below 0 |
+
+The fast mode kept 4.20 ns or more at every corner.
+
+Cause. A probe of one column at sf_cold in the second write: NOT_DF fell 2.0 ns after WD
+changed at the pin, then DF took 5.5 ns to reach half of VDDM and 14.2 ns to reach 90%,
+while WLW left 10% 12.5 ns after WD. The output PMOS M13 (1.26 um) was sized for the fast
+mode and charges the 60 fF column line near its threshold at sf, 0 C and 0.95 V, and the
+minimum pull-ups ahead of the output inverters (M1, M3, M4, M9, M10) took 3 ns to lift
+their gates for a falling line. Mismatch of these narrow PMOS spread a rising line's
+margin by 2.6 ns (one sigma over 960 lines).
+
+Attempt 1: pull-ups 1.26 um, output PMOS 3.78 um. sf_cold met, 5.65 ns nominal and 3.83
+ns the least of 60 samples, but ss_cold still gave -17.44 ns in 8 of 60: in the first
+write of an odd column, DF rose 30 ns late because the NAND's minimum NMOS stack hardly
+conducted (STACK_F sat at 0.76 V with WEN low in that sample, the same draw that gave the
+former driver its -17.44 ns).
+
+Attempt 2, kept: the NAND stacks M5, M6, M11 and M12 at 1.26 um and the WD inverter's M2
+at 0.84 um as well. Nominal 9.07 ns at tt, 9.41 at ff_hot, 8.00 at fs_hot, 5.48 at
+sf_cold and 7.24 at ss_cold; the least of 60 samples 3.55 ns at sf_cold and 5.81 ns at
+ss_cold, rising lines at sf_cold 6.0 ns median with a 0.83 ns sigma; the fast mode 4.57
+ns or more. The column benches' own back-to-back writes give the figure with their 30
+samples at VDDL 1.98 V (low, ss_cold and sf_cold; fs at 0 C) and in the fast mode (ff_hot
+and fs_hot). The drawn slice grew from 596.35 to 625.75 um2 (rk_slice.area_um2), all of it
+in the write driver's PMOS row.
+
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
 its rerun, started at 13:33, failed with `ngspice: exit code -9` on six rows (macro_fast and
