@@ -1,7 +1,7 @@
 * column_low: one column with its row decoder, writes and reads both values in the low mode
 
 .param vddm={vddm_lo} tmax=1n
-.param su=2 wl=3 wh=1 ra=2 re=25 rl=2 pc=2
+.param su=3 wl=3 wh=1 ra=2 re=25 rl=2 pc=2
 .include $ROOT/benches/inc/column.spice
 .include $ROOT/benches/inc/column_reads.spice
 .include $ROOT/benches/inc/rk_loadcol.spice

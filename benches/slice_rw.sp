@@ -9,7 +9,7 @@
 .param tc=5n tr=100p
 * phases in cycles: write setup, word line, hold; read address, window, release, precharge
 .param fsu=1 fwl=1 fwh=1 fra=1 fre=2 frl=1 fpc=1
-.param lsu=2 lwl=3 lwh=1 lra=2 lre=25 lrl=2 lpc=2
+.param lsu=3 lwl=3 lwh=1 lra=2 lre=25 lrl=2 lpc=2
 .param fw='(fsu+fwl+fwh)*tc' fr='(fra+fre+frl+fpc)*tc'
 .param lw='(lsu+lwl+lwh)*tc' lr='(lra+lre+lrl+lpc)*tc'
 .param tf=10n tramp='tf+8*fw+8*fr+50n' tl='tramp+150n' t_end='tl+8*lw+8*lr+10n'

@@ -1,7 +1,7 @@
 * write_setup_low: one column with its row decoder, back-to-back writes in the low mode
 
 .param vddm={vddm_lo} tmax=0.5n
-.param su=2 wl=3 wh=1
+.param su=3 wl=3 wh=1
 .include $ROOT/benches/inc/column_writes.spice
 .include $ROOT/benches/inc/rk_loadcol.spice
 .include $ROOT/benches/inc/rk_drive.spice

@@ -11,10 +11,11 @@ set w_pre_inv_n 0.42   ;# rk_pre M2: minimum, the only gate fed from VDDL
 set w_pre_drv_p 1.26   ;# rk_pre M3: 4 um of precharge gate off in 0.17 ns at ss_cold
 set w_pre_drv_n 0.84   ;# rk_pre M4: starts the precharge
 set w_pre 3.0          ;# rk_pre M5, M6: two fingers sharing the bit-line drain, back to VDDM in the low-mode phase at sf_cold
-set w_wdrv_pre_p 1.26  ;# rk_wdrv M1, M3, M4, M9, M10: a minimum pfet is too slow at sf_cold 0.95 V
+set w_wdrv_off_p 0.42  ;# rk_wdrv M3, M9: minimum, they only turn the driver off
+set w_wdrv_data_p 0.84 ;# rk_wdrv M1, M4, M10: a minimum pfet is too slow at sf_cold 0.95 V
 set w_wdrv_inv_n 0.84  ;# rk_wdrv M2: NOT WD down with mismatch at ss_cold 0.95 V
 set w_wdrv_stack_n 1.26 ;# rk_wdrv M5, M6, M11, M12: a minimum stack stalls with mismatch at ss_cold 0.95 V
-set w_wdrv_out_p 3.78  ;# rk_wdrv M7, M13: 60 fF to 90% of VDDM in 4 ns at sf_cold 0.95 V
+set w_wdrv_out_p 2.52  ;# rk_wdrv M7, M13: 60 fF to 90% of VDDM in 7 ns at sf_cold 0.95 V
 set w_wdrv_out_n 0.84  ;# rk_wdrv M8, M14: 40 fF back to 0 in 0.46 ns at ss_cold
 set w_sense_p 1.26     ;# rk_sense M1, M3: with M2, M4, trip at 40 to 58% of VDDM
 set w_sense_n 2.0      ;# rk_sense M2, M4: trip 40 to 58% of VDDM over corners and modes
@@ -413,12 +414,12 @@ set wdrv_elements {
     {chan {{DF NOT_DF NOT_DT DT NOT_WD}}}
     {row p up
         {M13 2.28 $w_wdrv_out_p $l_min {VDDM DF NOT_DF}}
-        {M10 3.28 $w_wdrv_pre_p $l_min {NOT_DF VDDM NOT_WD}}
-        {M9 4.28 $w_wdrv_pre_p $l_min {VDDM NOT_DF WEN}}
-        {M3 5.72 $w_wdrv_pre_p $l_min {NOT_DT VDDM WEN}}
-        {M4 6.72 $w_wdrv_pre_p $l_min {VDDM NOT_DT WD}}
+        {M10 3.28 $w_wdrv_data_p $l_min {NOT_DF VDDM NOT_WD}}
+        {M9 4.28 $w_wdrv_off_p $l_min {VDDM NOT_DF WEN}}
+        {M3 5.72 $w_wdrv_off_p $l_min {NOT_DT VDDM WEN}}
+        {M4 6.72 $w_wdrv_data_p $l_min {VDDM NOT_DT WD}}
         {M7 7.72 $w_wdrv_out_p $l_min {DT VDDM NOT_DT}}
-        {M1 8.9 $w_wdrv_pre_p $l_min {NOT_WD VDDM WD}}}
+        {M1 8.9 $w_wdrv_data_p $l_min {NOT_WD VDDM WD}}}
     {chan {{WEN} {WD NOT_DF} {NOT_DT} {NOT_WD}}}
     {row n down
         {M14 2.28 $w_wdrv_out_n $l_min {VSS DF NOT_DF}}

@@ -1,9 +1,10 @@
 """Write data set-up: how long every data line has been settled when its write word line rises."""
 
-import math
 import os
 import re
 import sys
+
+from rawbit.wrdata import numbers
 
 
 # A line is settled within this fraction of VDDM of its rail, and a word line has risen
@@ -28,18 +29,8 @@ def read_lines(path):
             raise MeasurementError(f"{path}: no header of vector names")
         vectors = {name: [] for name in header}
         for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} columns, {len(header)} expected")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}")
-            if not all(math.isfinite(value) for value in values):
-                raise MeasurementError(f"{path}:{number}: value not finite")
-            for name, value in zip(header, values):
+            values = numbers(path, number, line, len(header), MeasurementError)
+            for name, value in zip(header, values or []):
                 vectors[name].append(value)
     if len(vectors["time"]) < 10:
         raise MeasurementError(f"{path}: only {len(vectors['time'])} rows")

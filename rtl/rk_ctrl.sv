@@ -2,7 +2,7 @@
 module rk_ctrl #(
     // WRITE PHASES, in 5 ns cycles
     parameter int unsigned WRITE_SETUP_FAST  = 1,   // data on DT/DF before WLW rises
-    parameter int unsigned WRITE_SETUP_LOW   = 2,   // same, stretched for the slow VDDM drivers
+    parameter int unsigned WRITE_SETUP_LOW   = 3,   // same, stretched for the slow VDDM drivers with mismatch
     parameter int unsigned WRITE_PULSE_FAST  = 1,   // cell written at ss_cold with margin
     parameter int unsigned WRITE_PULSE_LOW   = 3,   // cell written at ss_cold with margin
     parameter int unsigned WRITE_HOLD_FAST   = 1,   // no data change under a high WLW

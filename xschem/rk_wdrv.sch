@@ -79,7 +79,7 @@ C {devices/lab_wire.sym} 250 320 0 0 {name=l8 sig_type=std_logic lab=NOT_DF}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l9 sig_type=std_logic lab=STACK_F}
 C {sky130_fd_pr/pfet_01v8.sym} -400 220 0 0 {name=M1
 L=0.15
-W=1.26
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,8 +92,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -380 220 0 1 {name=l10 sig_type=std_logic lab=VDDM}
-T {a minimum pfet is too
-slow at sf_cold 0.95 V} -370 250 0 0 0.2 0.2 {}
+T {NOT WD up into M10 and M12
+at sf_cold 0.95 V} -370 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 390 0 0 {name=M2
 L=0.15
 W=0.84
@@ -113,7 +113,7 @@ T {NOT WD down with mismatch
 at ss_cold 0.95 V} -430 420 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -440 0 0 {name=M3
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,11 +126,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -140 -440 0 1 {name=l12 sig_type=std_logic lab=VDDM}
-T {output gates up
-at sf_cold 0.95 V} -130 -410 0 0 0.2 0.2 {}
+T {minimum: only turns
+the driver off} -130 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -440 0 0 {name=M4
 L=0.15
-W=1.26
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,7 @@ T {stack down with mismatch
 at ss_cold 0.95 V} 150 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -440 0 0 {name=M7
 L=0.15
-W=3.78
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -194,7 +194,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -440 0 1 {name=l16 sig_type=std_logic lab=VDDM}
-T {60 fF to 90% in 4 ns
+T {60 fF to 90% in 7 ns
 at sf_cold 0.95 V} 450 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -270 0 0 {name=M8
 L=0.15
@@ -215,7 +215,7 @@ T {40 fF back to 0 in 0.46 ns
 at ss_cold 1.62 V} 450 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -160 220 0 0 {name=M9
 L=0.15
-W=1.26
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,11 +228,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -140 220 0 1 {name=l18 sig_type=std_logic lab=VDDM}
-T {output gates up
-at sf_cold 0.95 V} -130 250 0 0 0.2 0.2 {}
+T {minimum: only turns
+the driver off} -130 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 220 0 0 {name=M10
 L=0.15
-W=1.26
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,7 +283,7 @@ T {stack down with mismatch
 at ss_cold 0.95 V} 150 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=M13
 L=0.15
-W=3.78
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,7 +296,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 220 0 1 {name=l22 sig_type=std_logic lab=VDDM}
-T {60 fF to 90% in 4 ns
+T {60 fF to 90% in 7 ns
 at sf_cold 0.95 V} 450 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 390 0 0 {name=M14
 L=0.15

@@ -7,7 +7,7 @@
 .param vdd=1.8                               $ VDDL, the controller and DO rail
 .param vddm={mode == 1 ? 1.0 : 1.8}          $ VDDM, the SQ rail
 .param high_fraction=0.7 low_fraction=0.3    $ input thresholds, fraction of the rail
-.param cycles={mode == 1 ? 1184 : 256}       $ 32 writes and 32 reads, 5 ns cycles
+.param cycles={mode == 1 ? 1216 : 256}       $ 32 writes and 32 reads, 5 ns cycles
 .param tend={(cycles + 16) * 5n * (half == 1 ? 0.5 : 1)}   $ 16 cycles for reset and the last check
 
 .include benches/tb/rk_bench.spice

@@ -102,8 +102,8 @@ with every bit toggling in both directions.
 | Write margin at 0.95 V | at least 200 mV | 319 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
 | Bit-line droop, low mode, one read window | 10% of VDDM | 1.79% | ff_hot | extracted slice in two schematic columns |
-| Standby current, VDDM 1.0 V | 100 nA | 13.9 nA | tt | extracted slice in a schematic array |
-| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.57 pJ | tt | extracted slice in a schematic array |
+| Standby current, VDDM 1.0 V | 100 nA | 17.2 nA | tt | extracted slice in a schematic array (\*) |
+| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.86 pJ | tt | extracted slice in a schematic array (\*) |
 | Model read access against transistors, fast mode | 15% | 3.45% | ss_cold | model against the bench's own whole-array read |
 | Model read access against transistors, low mode | 15% | 3.60% | fs_hot | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
@@ -130,6 +130,19 @@ with every bit toggling in both directions.
 | Write tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 12.9 sigma | ss_cold, sample 1 | project row, schematic |
 | Hold tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 8.60 sigma | fs_hot, sample 2 | project row, schematic |
 | The same under the column-write bias | at least 5 sigma | 8.35 sigma | fs_hot, sample 2 | project row, schematic |
+| Write data settled on DT and DF before WLW rises, low mode, back-to-back writes, 16 columns, nominal | at least 0 ns | 8.12 ns | sf_cold | project row, extracted slice and kit buffers in a schematic column (\*) |
+| The same, 30 samples at VDDL 1.62 and 1.98 V | at least 0 ns | 5.06 ns | sf_cold, VDDL 1.98 V, sample 13 | project rows, as above (\*) |
+| The same, fast mode, nominal | at least 0 ns | 4.58 ns | sf_cold | project row, as above (\*) |
+
+(\*) The write driver was widened and the low mode's write set-up stretched to three
+cycles after that run (design notes, Write driver: data still moving as WLW rose in the
+low mode). The rows marked here are from `signoff sim` runs of the new design, one bench
+at one corner, on 2026-12-26: the energy and standby benches at tt, and the write_setup
+benches at every corner with the 30 samples at ss_cold and sf_cold, and the low column
+bench's 30 samples at sf_cold (VDDL 1.98 V, no read error). The other write set-up rows,
+which read the column benches' own writes (30 samples at VDDL 1.98 V at ss_cold and fs at
+0 C, and the fast mode's at ff_hot and fs_hot), and every other row on the new design,
+are first run by the clean-clone CI of this change.
 
 Every read of every bench returned its data: the access, column, droop, energy and
 model benches count read errors, and all are 0. Every access read of the whole array is

@@ -68,14 +68,14 @@ The controller counts every phase in whole 5 ns cycles. Its parameters per mode 
 
 | Phase | Fast (cycles) | Low (cycles) | Fast (ns) | Low (ns) |
 |---|---|---|---|---|
-| A and WD valid, WEN up, before WLE rises | 1 | 2 | 5 | 10 |
+| A and WD valid, WEN up, before WLE rises | 1 | 3 | 5 | 15 |
 | WLE high | 1 | 3 | 5 | 15 |
 | WEN held after WLE falls | 1 | 1 | 5 | 5 |
 | A valid, PCB high, before RE rises | 1 | 2 | 5 | 10 |
 | RE high, DO sampled at its end | 2 | 25 | 10 | 125 |
 | RE low, PCB still high | 1 | 2 | 5 | 10 |
 | PCB low before the next access | 1 | 2 | 5 | 10 |
-| A whole write | 3 | 6 | 15 | 30 |
+| A whole write | 3 | 7 | 15 | 35 |
 | A whole read | 5 | 31 | 25 | 155 |
 
 The read window is 10 ns in the fast mode, 2.00 times the access limit of 5 ns, and 125 ns in the low mode, 1.25 times the access limit of 100 ns. The specification asks for at least 1.2 times. The controller raises ready in the last cycle of an access, so a request taken then starts the next access at the following edge, as in the diagrams below.

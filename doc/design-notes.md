@@ -1075,24 +1075,38 @@ Cause. A probe of one column at sf_cold in the second write: NOT_DF fell 2.0 ns 
 changed at the pin, then DF took 5.5 ns to reach half of VDDM and 14.2 ns to reach 90%,
 while WLW left 10% 12.5 ns after WD. The output PMOS M13 (1.26 um) was sized for the fast
 mode and charges the 60 fF column line near its threshold at sf, 0 C and 0.95 V, and the
-minimum pull-ups ahead of the output inverters (M1, M3, M4, M9, M10) took 3 ns to lift
-their gates for a falling line. Mismatch of these narrow PMOS spread a rising line's
-margin by 2.6 ns (one sigma over 960 lines).
+minimum pull-ups ahead of the output inverters took 3 ns to lift their gates for a
+falling line. Mismatch of these narrow PMOS spread a rising line's margin by 2.6 ns (one
+sigma over 960 lines), and a falling line's reached -8.6 ns.
 
-Attempt 1: pull-ups 1.26 um, output PMOS 3.78 um. sf_cold met, 5.65 ns nominal and 3.83
-ns the least of 60 samples, but ss_cold still gave -17.44 ns in 8 of 60: in the first
-write of an odd column, DF rose 30 ns late because the NAND's minimum NMOS stack hardly
-conducted (STACK_F sat at 0.76 V with WEN low in that sample, the same draw that gave the
-former driver its -17.44 ns).
+Attempt 1: every pull-up (M1, M3, M4, M9, M10) 1.26 um, output PMOS 3.78 um. sf_cold met,
+5.65 ns nominal and 3.83 ns the least of 60 samples, but ss_cold still gave -17.44 ns in
+8 of 60: in the first write of an odd column, DF rose 30 ns late because the NAND's
+minimum NMOS stack hardly conducted (STACK_F sat at 0.76 V with WEN low in that sample,
+the same draw that gave the former driver its -17.44 ns).
 
-Attempt 2, kept: the NAND stacks M5, M6, M11 and M12 at 1.26 um and the WD inverter's M2
-at 0.84 um as well. Nominal 9.07 ns at tt, 9.41 at ff_hot, 8.00 at fs_hot, 5.48 at
-sf_cold and 7.24 at ss_cold; the least of 60 samples 3.55 ns at sf_cold and 5.81 ns at
-ss_cold, rising lines at sf_cold 6.0 ns median with a 0.83 ns sigma; the fast mode 4.57
-ns or more. The column benches' own back-to-back writes give the figure with their 30
-samples at VDDL 1.98 V (low, ss_cold and sf_cold; fs at 0 C) and in the fast mode (ff_hot
-and fs_hot). The drawn slice grew from 596.35 to 625.75 um2 (rk_slice.area_um2), all of it
-in the write driver's PMOS row.
+Attempt 2: the NAND stacks M5, M6, M11 and M12 at 1.26 um and the WD inverter's M2 at 0.84
+um as well. Every write_setup row met (least of 60 samples 3.55 ns at sf_cold, 5.81 ns at
+ss_cold), but the read energy at tt rose from 5.57 to 6.13 pJ, past the specification's
+6 pJ (whole-array energy bench in the clean-clone CI of f57a65f, stopped before its end).
+The energy bench reads right after a write, as rk_ctrl does back to back, so WEN falls
+as the read opens and every driver charges its output inverter's gate node. Runs of the
+energy bench at tt split the cost: the wider NMOS stacks and M2 5.72 pJ, the wider PMOS
+alone 5.93 pJ, the output PMOS at 2.52 instead of 3.78 um 6.11 pJ.
+
+Attempt 3, kept: the driver widened only where a write needs it, and the low mode's write
+set-up stretched from two to three cycles, which the specification lets the controller
+do. M3 and M9, which only turn the driver off, stay minimum; M1, M4 and M10 are 0.84 um,
+the output PMOS 2.52 um, the NAND stacks 1.26 um and M2 0.84 um. Read energy 5.86 pJ and
+standby 17.2 nA at tt. Write set-up, low mode: 13.85 ns nominal at tt, 14.37 at ff_hot,
+12.97 at fs_hot, 8.12 at sf_cold and 10.73 at ss_cold; the least of 30 samples at VDDL
+1.62 V 5.14 ns at sf_cold and 8.64 ns at ss_cold. With the former two cycles these sizes
+would leave about 0.1 ns at sf_cold (five cycles' worth less, an estimate, not run). Fast mode: 4.58 ns or more nominal. The original
+PMOS with the wider NMOS stacks and four cycles of set-up still gave -7.58 ns at sf_cold
+over 30 samples, so the PMOS had to grow. The controller bench's phase table follows the
+RTL (three cycles), and the column, access and slice benches take the same phases. The
+drawn slice grew from 596.35 to 613.15 um2 (rk_slice.area_um2), in the write driver's
+PMOS row.
 
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
