@@ -62,7 +62,7 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 | phase | fast | low |
 |---|---|---|
-| A and WD valid, WEN up, before WLE rises | 1 | 2 |
+| A and WD valid, WEN up, before WLE rises | 1 | 3 |
 | WLE high | 1 | 3 |
 | WEN held after WLE falls | 1 | 1 |
 | A valid, PCB high, before RE rises | 1 | 2 |
@@ -72,10 +72,10 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 3e736ba on 2026-12-25
-(`.ci/run` with an empty HOME, 5,840 s): `signoff run signoff/rawbit.toml` ended
+The figures below come from the clean-clone CI run of commit 1031002 on 2026-12-26
+(`.ci/run` with an empty HOME, 5,904 s): `signoff run signoff/rawbit.toml` ended
 SIGNOFF PASS (41 of 41 items, faults 3 of 3) and `signoff run signoff/slice.toml`
-SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 17 of 17 rows, faults 2 of 2).
+SIGNOFF PASS (DRC, LVS and extraction of the drawn slice, 24 of 24 rows, faults 2 of 2).
 Corners: tt 27 C, ss_cold 0 C, ff_hot 70 C, sf_cold 0 C, fs_hot 70 C, with VDDL 1.62 to
 1.98 V and VDDM at each mode's end of range; the rows of the latch's worst supply pair
 run fs at 0 C as well, since the kit's slowest NMOS is its fs process. The cell margins
@@ -97,25 +97,25 @@ with every bit toggling in both directions.
 | Bit errors, fast mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode, whole macro, every corner | 0 | 0 | all five corners | extracted slice in a schematic array |
 | Bit errors, low mode at VDDM 0.8 V, tt (stretch) | 0 | 0 | tt | extracted slice in a schematic array |
-| Read access, fast mode | 5 ns | 1.73 ns | ss_cold at 0 C | extracted slice in a schematic array |
+| Read access, fast mode | 5 ns | 1.74 ns | ss_cold at 0 C | extracted slice in a schematic array |
 | Read access, low mode | 100 ns | 13.4 ns | ss_cold | extracted slice in a schematic array |
 | Write margin at 0.95 V | at least 200 mV | 319 mV | fs_hot, sample 19 | schematic |
 | Hold SNM at 0.95 V | at least 150 mV | 212 mV | fs_hot, sample 7 | schematic |
-| Bit-line droop, low mode, one read window | 10% of VDDM | 1.79% | ff_hot | extracted slice in two schematic columns |
-| Standby current, VDDM 1.0 V | 100 nA | 17.2 nA | tt | extracted slice in a schematic array (\*) |
-| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.86 pJ | tt | extracted slice in a schematic array (\*) |
-| Model read access against transistors, fast mode | 15% | 3.45% | ss_cold | model against the bench's own whole-array read |
-| Model read access against transistors, low mode | 15% | 3.60% | fs_hot | model against the bench's own whole-array read |
+| Bit-line droop, low mode, one read window | 10% of VDDM | 1.78% | ff_hot | extracted slice in two schematic columns |
+| Standby current, VDDM 1.0 V | 100 nA | 17.2 nA | tt | extracted slice in a schematic array |
+| Read energy, 16 bits, VDDM 1.8 V | 6 pJ | 5.86 pJ | tt | extracted slice in a schematic array |
+| Model read access against transistors, fast mode | 15% | 3.41% | ss_cold | model against the bench's own whole-array read |
+| Model read access against transistors, low mode | 15% | 3.58% | fs_hot | model against the bench's own whole-array read |
 | Controller bench, both modes (4,144 accesses, 2,053 reads checked) | 0 failures | 0 | tt | RTL simulation, Icarus |
 | Controller outputs unknown after reset | 0 | 0 | tt | RTL simulation, Icarus |
 | Routed controller: DRC, antenna, open nets | 0 | 0 | | ORFS sky130hd |
-| Setup / hold slack, slow corner, 5% derate | 0 ns | 0.107 / 0.184 ns | ss_100C_1v60 | ORFS sky130hd, routed |
-| Setup / hold slack, fast corner, 5% derate | 0 ns | 2.842 / 0.130 ns | ff_n40C_1v95 | ORFS sky130hd, routed |
+| Setup / hold slack, slow corner, 5% derate | 0 ns | 0.314 / 0.246 ns | ss_100C_1v60 | ORFS sky130hd, routed |
+| Setup / hold slack, fast corner, 5% derate | 0 ns | 2.869 / 0.142 ns | ff_n40C_1v95 | ORFS sky130hd, routed |
 | Read access, low mode, VDDM 0.95 V with VDDL 1.98 V | 100 ns | 13.2 ns | ss_cold | project row, extracted slice in a schematic array |
-| The same at fs, 0 C | 100 ns | 8.56 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
-| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.16 ns | fs_hot | project row, extracted slice in a schematic array |
-| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 15.6 ns | ss_cold, sample 25 | project row, extracted slice and kit buffers in a schematic column |
-| The same at fs, 0 C | 100 ns | 11.4 ns | fs_hot at 0 C, sample 27 | project row, extracted slice and kit buffers in a schematic column |
+| The same at fs, 0 C | 100 ns | 8.59 ns | fs_hot at 0 C | project row, extracted slice in a schematic array |
+| Read access, fast mode, VDDM 1.98 V with VDDL 1.62 V | 5 ns | 1.15 ns | fs_hot | project row, extracted slice in a schematic array |
+| Read access, one column, low mode, 0.95 V with VDDL 1.98 V, 30 samples | 100 ns | 15.9 ns | ss_cold, sample 2 | project row, extracted slice and kit buffers in a schematic column |
+| The same at fs, 0 C | 100 ns | 11.1 ns | fs_hot at 0 C, sample 25 | project row, extracted slice and kit buffers in a schematic column |
 | Read access, one column, fast mode, 1.98 V with VDDL 1.62 V, 30 samples | 5 ns | 1.23 ns | fs_hot, sample 4 | project row, extracted slice and kit buffers in a schematic column |
 | Read data of those reads, whole array and one column, every sample | 0 | 0 | every corner they name | project rows, as above |
 | Read access predicted by the model fit, fast / low | 5 / 100 ns | 1.79 / 13.3 ns | ss_cold | project rows, model (slice configuration) |
@@ -130,27 +130,24 @@ with every bit toggling in both directions.
 | Write tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 12.9 sigma | ss_cold, sample 1 | project row, schematic |
 | Hold tail, VDDM 0.95 V, one cell, every corner | at least 5 sigma | 8.60 sigma | fs_hot, sample 2 | project row, schematic |
 | The same under the column-write bias | at least 5 sigma | 8.35 sigma | fs_hot, sample 2 | project row, schematic |
-| Write data settled on DT and DF before WLW rises, low mode, back-to-back writes, 16 columns, nominal | at least 0 ns | 8.12 ns | sf_cold | project row, extracted slice and kit buffers in a schematic column (\*) |
-| The same, 30 samples at VDDL 1.62 and 1.98 V | at least 0 ns | 5.06 ns | sf_cold, VDDL 1.98 V, sample 13 | project rows, as above (\*) |
-| The same, fast mode, nominal | at least 0 ns | 4.58 ns | sf_cold | project row, as above (\*) |
+| Write data settled on DT and DF before WLW rises, low mode, back-to-back writes, 16 columns, nominal | at least 0 ns | 8.12 ns | sf_cold | project row, extracted slice and kit buffers in a schematic column |
+| The same, 30 samples at VDDL 1.62 and 1.98 V | at least 0 ns | 5.06 ns | sf_cold, VDDL 1.98 V, sample 13 | project rows, as above |
+| The same at fs, 0 C, VDDL 1.98 V, 30 samples | at least 0 ns | 9.53 ns | fs_hot at 0 C, sample 14 | project row, as above |
+| The same, fast mode, nominal | at least 0 ns | 4.58 ns | sf_cold | project row, as above |
+| The same, fast mode, VDDL 1.62 V, 30 samples | at least 0 ns | 4.71 ns | ff_hot, sample 19 | project row, as above |
 
-(\*) The write driver was widened and the low mode's write set-up stretched to three
-cycles after that run (design notes, Write driver: data still moving as WLW rose in the
-low mode). The rows marked here are from `signoff sim` runs of the new design, one bench
-at one corner, on 2026-12-26: the energy and standby benches at tt, and the write_setup
-benches at every corner with the 30 samples at ss_cold and sf_cold, and the low column
-bench's 30 samples at sf_cold (VDDL 1.98 V, no read error). The other write set-up rows,
-which read the column benches' own writes (30 samples at VDDL 1.98 V at ss_cold and fs at
-0 C, and the fast mode's at ff_hot and fs_hot), and every other row on the new design,
-are first run by the clean-clone CI of this change.
+The write set-up rows time every DT and DF of the 16 columns against the written row's
+WLW in two back-to-back writes: from a line's last entry within 10% of VDDM of its rail
+to WLW leaving 10% of VDDM. The low mode holds WD and WEN three cycles before WLE rises
+(design notes, Write driver: data still moving as WLW rose in the low mode).
 
 Every read of every bench returned its data: the access, column, droop, energy and
 model benches count read errors, and all are 0. Every access read of the whole array is
 timed by a measure interpolated between time points, with breakpoints over each read
 window (100 ps fast, 250 ps low), within 0.8% of reruns at four times finer resolution
 (design notes, Benches: the access edge interpolated between time points); the fast
-mode's slowest read is now ss at 0 C (1.73 ns, against 1.64 ns at 70 C). The model's
-error against the bench's own whole-array reads is -0.3% to +3.5% in the fast mode and
+mode's slowest read is now ss at 0 C (1.74 ns, against 1.64 ns at 70 C). The model's
+error against the bench's own whole-array reads is 0.0% to +3.4% in the fast mode and
 -3.6% to -0.7% in the low mode at the five corners (signed, in percent of the
 transistors' figure; the datasheet's model table), and within 4.5% of its own chain of
 block decks at VDDM 1.3 V, which no fit sees.
@@ -172,13 +169,13 @@ read, write and hold tails are now measured on transistors by scaled-sigma sampl
 (the tail rows above: many cells, each its own mismatch draw, at several mismatch
 scales, the failure counts extrapolated back to the kit's own spread), and the read
 stacks M13 to M16 went from 0.42 to 0.84 um, which moved the low mode's read tail at
-ss_cold from 2.1 and 3.0 sigma (single runs, doc/design-notes.md) to 13.5 and 11.1 in
+ss_cold from 2.1 and 3.0 sigma (single runs, doc/design-notes.md) to 13.5 and 11.0 in
 this run. The lowest figure of the tail rows in this run is the low mode's read tail at
-fs, 0 C, 7.40 sigma (its other sample 12.3), then the hold tail at fs_hot, 8.35 sigma
+fs, 0 C, 7.40 sigma (its other sample 12.5), then the hold tail at fs_hot, 8.35 sigma
 under the column-write bias. The CI rows take 512 bits (read) or 600 to 800 cells
 (write, hold) a run, and their two samples differ by up to 12.5 sigma (the fast mode's
-read at ss_cold, 24.4 and 11.9). The long sweeps of `make tails` on the same tree
-(doc/tails.md, 2,048 bits or 3,750 to 5,000 cells a corner) gave 10.7 to 21.4 sigma
+read at ss_cold, 24.4 and 11.9). The long sweeps of `make tails` (tree f8e6702, before the write driver was widened;
+doc/tails.md, 2,048 bits or 3,750 to 5,000 cells a corner) gave 10.7 to 21.4 sigma
 for the read, 10.3 to 17.8 for the write and 8.3 to 12.9 for the hold, with and without
 the column-write bias. `make tails-fill` (doc/tails-fill.md, tree 75d2c4c) ran the low
 mode's four tails that the first sweep left out: the read at ff_hot and fs_hot (16.9 and
@@ -190,14 +187,14 @@ probability of at most 6.8e-17 (fs_hot, set by the idle hold), so 256 bits yield
 (signoff/pending, yield-fast), and the other supplies are not measured yet. The model
 bench's own estimate from 20 samples is not quoted here.
 
-The routed controller takes 4,029 um2 of cells and 2.91 mW at 200 MHz (the flow's power
+The routed controller takes 4,035 um2 of cells and 3.01 mW at 200 MHz (the flow's power
 report at its fast corner, with the flow's default switching activity). The drawn slice
-is 596.35 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array with its
-row decoder would take about 28,400 um2 (an estimate, layout/README.md).
+is 613.15 um2, with a cell pitch of 10.0 um by 7.28 um; at that pitch the array with its
+row decoder would take about 28,700 um2 (an estimate, layout/README.md).
 
 Planted faults, each a patch that signoff applies to a copy: read_stack_gate (droop 104%
-at ff_hot), vg_driver_minimum (read access 8.01 ns at ss_cold, 0 C, and, as
-vg_driver_minimum_model, the model's fitted access 8.30 ns at ss_cold), wle_with_wen
+at ff_hot), vg_driver_minimum (read access 8.02 ns at ss_cold, 0 C, and, as
+vg_driver_minimum_model, the model's fitted access 8.33 ns at ss_cold), wle_with_wen
 (10,417 failures of the controller bench) and, in the slice, slice_dt_df_swap (LVS). All
 five were caught in the run above.
 
@@ -205,7 +202,8 @@ The crossings of the specification's ranges and the mode change are run outside 
 (`make crossings`, `make mode-change`) and recorded in doc/crossings.md, from commit
 f8e6702 on 2026-12-25 (a lost commit whose sources 6a7d329 and e1fd20d hold; design notes, Record: commits lost at a machine shutdown): 180 runs, none missed its row (slowest column reads 1.81 ns fast
 and 13.9 ns low, ss at 0 C, without mismatch), and the mode change read back every
-word.
+word. They have not been rerun since the write driver was widened and the low mode's
+write set-up stretched to three cycles.
 
 ## Commands
 
@@ -241,11 +239,11 @@ failed is on the list of open items in signoff/pending, which `make test` prints
 One whole-macro run holds about 6,000 devices and takes 4.6 GB of memory, so
 signoff/rawbit.toml runs four at a time (`JOBS ?= 4` in the Makefile; five would not
 fit in 23 GB). signoff/slice.toml, whose column runs take 1.7 GB each and whose model
-fits 2.6 GB, runs beside it on two cores.
+fits 3.1 GB, runs beside it on two cores.
 
-`.ci/run` on a clean clone of commit 3e736ba with an empty HOME (2026-12-25, this
-8-core machine) ended exit 0 in 5,840 s (97.3 minutes) of wall time, with 534.0
-CPU-minutes of user and system time (520.3 and 13.6; the line `CI CPU time` at the end
+`.ci/run` on a clean clone of commit 1031002 with an empty HOME (2026-12-26, this
+8-core machine) ended exit 0 in 5,904 s (98.4 minutes) of wall time, with 542.3
+CPU-minutes of user and system time (526.4 and 15.9; the line `CI CPU time` at the end
 of its log). The targets are 30 minutes and 220 CPU-minutes (what a 2-core machine
 finishes inside CI's 120 minutes), so both are missed; the row stays open in
 signoff/pending as `ci-time`. CI prints the table below at its end (`make runcost`):
@@ -255,53 +253,55 @@ largest one's peak memory).
 
 | configuration | part | bench | runs | CPU, min | longest run, min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| rawbit | main | access_fast | 12 | 21.3 | 2.2 | 4.14 |
-| rawbit | main | access_low | 8 | 27.1 | 3.9 | 4.14 |
+| rawbit | main | access_fast | 12 | 21.5 | 2.2 | 4.14 |
+| rawbit | main | access_low | 8 | 27.7 | 4.0 | 4.14 |
 | rawbit | main | ctrl | 1 | 0.0 | 0.0 | 0.01 |
 | rawbit | main | droop | 1 | 0.1 | 0.1 | 0.91 |
-| rawbit | main | energy | 1 | 0.7 | 1.0 | 4.14 |
-| rawbit | main | flow | 1 | 1.6 | 1.2 | 0.62 |
+| rawbit | main | energy | 1 | 0.8 | 1.1 | 4.14 |
+| rawbit | main | flow | 1 | 1.6 | 1.2 | 0.64 |
 | rawbit | main | lvlup_hold | 2 | 0.0 | 0.0 | 0.05 |
 | rawbit | main | lvlup_ratio | 180 | 0.0 | 0.0 | 0.04 |
-| rawbit | main | macro_fast | 5 | 93.4 | 19.7 | 4.62 |
-| rawbit | main | macro_low | 6 | 112.6 | 20.9 | 4.62 |
-| rawbit | main | model | 5 | 42.6 | 9.2 | 4.23 |
-| rawbit | main | read_tail_fast | 4 | 13.4 | 3.5 | 1.09 |
-| rawbit | main | read_tail_low | 8 | 25.5 | 3.4 | 1.09 |
+| rawbit | main | macro_fast | 5 | 91.7 | 19.4 | 4.62 |
+| rawbit | main | macro_low | 6 | 109.8 | 20.6 | 4.62 |
+| rawbit | main | model | 5 | 43.8 | 9.6 | 4.23 |
+| rawbit | main | read_tail_fast | 4 | 12.2 | 3.2 | 1.09 |
+| rawbit | main | read_tail_low | 8 | 24.3 | 3.3 | 1.09 |
 | rawbit | main | snm | 150 | 0.2 | 0.0 | 0.04 |
 | rawbit | main | snm_write_bias | 150 | 0.2 | 0.0 | 0.04 |
-| rawbit | main | standby | 1 | 0.2 | 0.5 | 4.14 |
+| rawbit | main | standby | 1 | 0.2 | 0.6 | 4.14 |
 | rawbit | main | wm | 150 | 0.3 | 0.0 | 0.05 |
 | rawbit | fault read_stack_gate | droop | 1 | 0.1 | 0.1 | 0.91 |
 | rawbit | fault vg_driver_minimum | access_fast | 1 | 1.7 | 1.9 | 4.14 |
 | rawbit | fault wle_with_wen | ctrl | 1 | 0.0 | 0.0 | 0.01 |
-| rawbit | all | | 688 | 340.9 | | |
-| slice | main | column_fast | 61 | 34.4 | 0.9 | 1.71 |
-| slice | main | column_low | 91 | 71.7 | 1.0 | 1.71 |
-| slice | main | hold_tail | 10 | 22.0 | 2.4 | 1.30 |
-| slice | main | model_fit | 5 | 11.8 | 3.5 | 3.07 |
-| slice | main | slice_rw | 5 | 1.9 | 0.5 | 0.53 |
-| slice | main | write_tail | 10 | 15.2 | 1.8 | 0.98 |
+| rawbit | all | | 688 | 336.1 | | |
+| slice | main | column_fast | 61 | 35.6 | 0.8 | 1.71 |
+| slice | main | column_low | 91 | 71.9 | 1.0 | 1.71 |
+| slice | main | hold_tail | 10 | 20.9 | 2.3 | 1.30 |
+| slice | main | model_fit | 5 | 11.6 | 3.0 | 3.07 |
+| slice | main | slice_rw | 5 | 2.0 | 0.5 | 0.53 |
+| slice | main | write_setup_fast | 5 | 1.3 | 0.4 | 1.71 |
+| slice | main | write_setup_low | 65 | 10.8 | 0.3 | 1.71 |
+| slice | main | write_tail | 10 | 15.6 | 2.1 | 0.98 |
 | slice | fault slice_dt_df_swap | no bench run | 0 | 0.0 | | |
-| slice | fault vg_driver_minimum_model | model_fit | 5 | 12.4 | 3.0 | 3.07 |
-| slice | all | | 187 | 169.3 | | |
-| all | | | 875 | 510.3 | | |
+| slice | fault vg_driver_minimum_model | model_fit | 1 | 3.0 | 3.0 | 3.07 |
+| slice | all | | 253 | 172.6 | | |
+| all | | | 941 | 508.7 | | |
 
-The benches take 510.3 of the 534.0 CPU-minutes; the rest is the build, the unit
-tests and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 206.0
-CPU-minutes and set the wall time: eleven runs of up to 21 minutes, four at a time.
-The column benches are 106.1: 30 samples at each corner of their rows. The failure-tail
-rows take 76.1 (read 38.9 in 12 runs of 1.1 GB, write 15.2 and hold 22.0 in 10 runs
-each). Against the clean-clone CI of commit 95fa599 (4,964 s, 478.6 CPU-minutes), what
-this run added is the access decks' breakpoints over each read window (access_fast
-17.5 to 21.3, access_low 18.0 to 27.1 CPU-minutes) and the model's rewrite: its block
-decks run the latch at both ends of VDDL and every block at VDDM 1.3 V as well, so the
-model bench took 42.6 CPU-minutes against 28.0 (with its whole-array reads at the
-breakpoints), model_fit 11.8 against 4.4, and the planted fault that runs model_fit
-12.4 against 3.6; that fault runs after the slice's rows, so its 746 s of faults stage
-add to the wall time. The whole-macro runs, whose sources did not change, took 6% more
-(macro_fast, 93.4 against 88.0) and 1% less (macro_low, 112.6 against 114.0) than there,
-as a run's cost on this machine varies from one boot to the next: the same sources ran in 5,045 to 5,401 s in three
+The benches take 508.7 of the 542.3 CPU-minutes; the rest is the build, the unit tests
+and signoff's own work (DRC, LVS, extraction). The whole-macro runs are 201.5
+CPU-minutes and set the wall time: eleven runs of up to 21 minutes, four at a time. The
+column benches are 107.5: 30 samples at each corner of their rows. The failure-tail rows
+take 73.0 (read 36.5 in 12 runs of 1.1 GB, write 15.6 and hold 20.9 in 10 runs each).
+Against the clean-clone CI of commit 3e736ba (5,840 s, 534.0 CPU-minutes), this run adds
+the write set-up decks (write_setup_low and write_setup_fast, 12.1 CPU-minutes; the
+column benches' own writes are timed from the lines that their runs now write out), and
+the slice's planted VG-driver fault runs model_fit at ss_cold alone (3.0 CPU-minutes and
+a faults stage of 183 s, against 12.4 and 746 s). The whole-macro runs, whose sources
+changed only in the write driver's sizes and the low mode's set-up cycle (macro_low
+1,216 cycles against 1,184), took 2 to 3% less (macro_fast 91.7 against 93.4, macro_low
+109.8 against 112.6), as a run's cost on this machine varies from one boot to the next:
+the clean-clone CI of f57a65f, stopped after 73 minutes, ran the same benches 13 to 21%
+slower than that of 3e736ba, and the same sources ran in 5,045 to 5,401 s in three
 earlier clean-clone runs (doc/design-notes.md, Record: commits lost at a machine
 shutdown). An earlier run of commit 95fa599 was killed by the kernel (`ngspice: exit
 code -9` on six rows) when four column runs of 1.74 GB were started beside it

@@ -18,20 +18,20 @@ one VSS strap that join the rails.
 |---|---|---|
 | rk_pre | 6.98 | PCB regenerated on VDDM, precharge pmos on QT and QF (two 1.5 um fingers each, the rail on their shared drain) |
 | rows 0 to 3 | 7.28 each | rk_cell, rows 1 and 3 mirrored; the 0.84 um read stacks are as tall as the write nmos, so the nmos row keeps its height |
-| rk_wdrv | 7.20 | NOT WD, the two NAND gates, the DT and DF drivers |
+| rk_wdrv | 8.88 | NOT WD, the two NAND gates, the DT and DF drivers |
 | rk_sense | 6.98 | one inverter on each read rail |
 | rk_lvlup | 7.50, 1.08 apart | the VDDL latch and the DO driver |
 
 The slice is 10.0 um wide. The cell pitch is 10.0 um along the row and 7.28 um along
-the column (72.8 um2 a cell), and the slice is 596.35 um2 (signoff's rk_slice.area_um2,
-`signoff run signoff/slice.toml --only drc,lvs,pex` on the tree with 0.84 um read stacks).
+the column (72.8 um2 a cell), and the slice is 613.15 um2 (signoff's rk_slice.area_um2
+in the clean-clone CI run of commit 1031002, 2026-12-26, with the widened write driver).
 
-At this pitch the array would take about 28,400 um2, an estimate, since only the slice
+At this pitch the array would take about 28,700 um2, an estimate, since only the slice
 is drawn:
 
 | part | estimate (um2) |
 |---|---|
-| 16 slices | 9,542 |
+| 16 slices | 9,810 |
 | 48 quads, 4 cells each at the cell pitch | 13,978 |
 | row decoder, 817 fingers at the slice's 6.0 um2 a finger (100 fingers) | 4,900 |
 
