@@ -153,39 +153,39 @@ transistors' figure; the datasheet's model table), and within 4.5% of its own ch
 block decks at VDDM 1.3 V, which no fit sees.
 
 The model (rawbit/model.py) is fitted at each corner from block simulations that the
-model bench makes there. Read access is the sum of its physical terms,
-t_row + t_on + C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup, each C V / I of its
-named driver: C from the netlist's loads (gate oxide of the driven devices, the drawn
-slice's extracted wire, the row wire estimates; the bit line's by AC on the extracted
-slice), I fitted at the corner as k (V - V_T)^a to that block's own delays at six VDDM
-points (the read path of one row, and the slice's sense and level-up latch at VDDL 1.62
-and 1.98 V); t_on is the charge the read stack loses on the WLR edge, from the stack's
-own V_T and exponent. The block decks also run at VDDM 1.3 V, which no fit sees. The
-failure part takes 20 mismatch samples of the cell at four supplies. Its failure
-estimate, extrapolated from those 20 samples, is not the figure the macro is judged by:
-it put the minimum read stack's low-mode tail at about 3.6e-4 a bit at ss_cold (finding
-M1 in doc/design_review.rst), where the transistors failed at 2.1 to 3.0 sigma. The
-read, write and hold tails are now measured on transistors by scaled-sigma sampling
-(the tail rows above: many cells, each its own mismatch draw, at several mismatch
-scales, the failure counts extrapolated back to the kit's own spread), and the read
-stacks M13 to M16 went from 0.42 to 0.84 um, which moved the low mode's read tail at
-ss_cold from 2.1 and 3.0 sigma (single runs, doc/design-notes.md) to 13.5 and 11.0 in
-this run. The lowest figure of the tail rows in this run is the low mode's read tail at
-fs, 0 C, 7.40 sigma (its other sample 12.5), then the hold tail at fs_hot, 8.35 sigma
-under the column-write bias. The CI rows take 512 bits (read) or 600 to 800 cells
-(write, hold) a run, and their two samples differ by up to 12.5 sigma (the fast mode's
-read at ss_cold, 24.4 and 11.9). The long sweeps of `make tails` (tree f8e6702, before the write driver was widened;
-doc/tails.md, 2,048 bits or 3,750 to 5,000 cells a corner) gave 10.7 to 21.4 sigma
-for the read, 10.3 to 17.8 for the write and 8.3 to 12.9 for the hold, with and without
-the column-write bias. `make tails-fill` (doc/tails-fill.md, tree 75d2c4c) ran the low
-mode's four tails that the first sweep left out: the read at ff_hot and fs_hot (16.9 and
-13.8 sigma) and the write and holds at fs, 0 C (16.9, 8.6 and 8.5 sigma). `make yield`
-combines both records into the array's yield (doc/yield.md): at low-mode VDDM 0.95 V,
-where read, write and hold are now measured at all six conditions, a bit fails with a
-probability of at most 6.8e-17 (fs_hot, set by the idle hold), so 256 bits yield
-1 - 1.7e-14; the fast mode has no write or hold tail at its VDDM and no yield yet
-(signoff/pending, yield-fast), and the other supplies are not measured yet. The model
-bench's own estimate from 20 samples is not quoted here.
+model bench makes there. Read access is the sum of its physical terms, t_row + t_on +
+C_BL (VDDM - V_trip) / I_read + t_sense + t_lvlup, each C V / I of its named driver: C
+from the netlist's loads (gate oxide of the driven devices, the drawn slice's extracted
+wire, the row wire estimates; the bit line's by AC on the extracted slice), I fitted at
+the corner as k (V - V_T)^a to that block's own delays at six VDDM points (the read path
+of one row, and the slice's sense and level-up latch at VDDL 1.62 and 1.98 V); t_on is
+the charge the read stack loses on the WLR edge, from the stack's own V_T and exponent.
+The block decks also run at VDDM 1.3 V, which no fit sees. The failure part takes 20
+mismatch samples of the cell at four supplies. Its failure estimate, extrapolated from
+those 20 samples, is not the figure the macro is judged by: it put the minimum read
+stack's low-mode tail at about 3.6e-4 a bit at ss_cold (finding M1 in
+doc/design_review.rst), where the transistors failed at 2.1 to 3.0 sigma. The read,
+write and hold tails are now measured on transistors by scaled-sigma sampling (the tail
+rows above: many cells, each its own mismatch draw, at several mismatch scales, the
+failure counts extrapolated back to the kit's own spread), and the read stacks M13 to
+M16 went from 0.42 to 0.84 um, which moved the low mode's read tail at ss_cold from 2.1
+and 3.0 sigma (single runs, doc/design-notes.md) to 13.5 and 11.0 in this run. The
+lowest figure of the tail rows in this run is the low mode's read tail at fs, 0 C, 7.40
+sigma (its other sample 12.5), then the hold tail at fs_hot, 8.35 sigma under the
+column-write bias. The CI rows take 512 bits (read) or 600 to 800 cells (write, hold) a
+run, and their two samples differ by up to 12.5 sigma (the fast mode's read at ss_cold,
+24.4 and 11.9). The long sweeps of `make tails` (tree f8e6702, before the write driver
+was widened; doc/tails.md, 2,048 bits or 3,750 to 5,000 cells a corner) gave 10.7 to
+21.4 sigma for the read, 10.3 to 17.8 for the write and 8.3 to 12.9 for the hold, with
+and without the column-write bias. `make tails-fill` (doc/tails-fill.md, tree 75d2c4c)
+ran the low mode's four tails that the first sweep left out: the read at ff_hot and
+fs_hot (16.9 and 13.8 sigma) and the write and holds at fs, 0 C (16.9, 8.6 and 8.5
+sigma). `make yield` combines both records into the array's yield (doc/yield.md): at
+low-mode VDDM 0.95 V, where read, write and hold are now measured at all six conditions,
+a bit fails with a probability of at most 6.8e-17 (fs_hot, set by the idle hold), so 256
+bits yield 1 - 1.7e-14; the fast mode has no write or hold tail at its VDDM and no yield
+yet (signoff/pending, yield-fast), and the other supplies are not measured yet. The
+model bench's own estimate from 20 samples is not quoted here.
 
 The routed controller takes 4,035 um2 of cells and 3.01 mW at 200 MHz (the flow's power
 report at its fast corner, with the flow's default switching activity). The drawn slice
