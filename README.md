@@ -58,6 +58,8 @@ and drives the periphery directly; only the read data is shifted up, by a latch 
 | DO0 to DO15 | VDDL | out | read data, held between reads |
 | VDDM, VDDL, VSS | | supply | array and periphery, read-data latch, ground |
 
+The datasheet's Pins section gives the drive and load behind the figures.
+
 ## Phases (5 ns cycles)
 
 | phase | fast | low |

@@ -52,6 +52,11 @@ These pins are on VDDL. The controller drives the macro rk_macro through these p
 | VDDL | | supply | controller and read-data latches |
 | VSS | | supply | ground |
 
+The figures below are for WEN, WLE, RE and PCB each driven by a sky130_fd_sc_hd__buf_4,
+A0 to A3 and WD0 to WD15 each by a sky130_fd_sc_hd__buf_2, and a sky130_fd_sc_hd__buf_1
+input on each DO. RE drives the read fan-out inverter's gates, so a weaker driver on RE
+lengthens the read access.
+
 ## Modes
 
 | Mode | mode pin | VDDM (V) | VDDL (V) | Clock | Temperature (C) |
