@@ -1094,21 +1094,22 @@ as the read opens and every driver charges its output inverter's gate node. Runs
 energy bench at tt split the cost: the wider NMOS stacks and M2 5.72 pJ, the wider PMOS
 alone 5.93 pJ, the output PMOS at 2.52 instead of 3.78 um 6.11 pJ.
 
-Attempt 3, kept: the driver widened only where a write needs it, and the low mode's write
-set-up stretched from two to three cycles, which the specification lets the controller
-do. M3 and M9, which only turn the driver off, stay minimum; M1, M4 and M10 are 0.84 um,
-the output PMOS 2.52 um, the NAND stacks 1.26 um and M2 0.84 um. Read energy 5.86 pJ and
-standby 17.2 nA at tt. Write set-up, low mode: 13.85 ns nominal at tt, 14.37 at ff_hot,
-12.97 at fs_hot, 8.12 at sf_cold and 10.73 at ss_cold; the least of 30 samples at VDDL
-1.62 V 5.14 ns at sf_cold and 8.64 ns at ss_cold. With the former two cycles, one 5 ns
-cycle less, these sizes would leave about 0.1 ns at sf_cold (an estimate, not run). Fast
-mode: 4.58 ns or more nominal. The original PMOS with the wider NMOS stacks and four cycles of set-up still gave -7.58 ns at sf_cold
-over 30 samples, so the PMOS had to grow. The controller bench's phase table follows the
-RTL (three cycles), and the column, access and slice benches take the same phases. The
-drawn slice grew from 596.35 to 613.15 um2 (rk_slice.area_um2), in the write driver's
-band. The clean-clone CI of 1031002 (2026-12-26) gave the same figures, and over 30
-samples 5.06 ns at sf_cold with VDDL 1.98 V, 9.53 ns at fs, 0 C, and 4.71 ns in the fast
-mode, with no read error in the column benches.
+Attempt 3, kept: the driver widened only where a write needs it, and the low mode's
+write set-up stretched from two to three cycles, which the specification lets the
+controller do. M3 and M9, which only turn the driver off, stay minimum; M1, M4 and M10
+are 0.84 um, the output PMOS 2.52 um, the NAND stacks 1.26 um and M2 0.84 um. Read
+energy 5.86 pJ and standby 17.2 nA at tt. Write set-up, low mode: 13.85 ns nominal at
+tt, 14.37 at ff_hot, 12.97 at fs_hot, 8.12 at sf_cold and 10.73 at ss_cold; the least of
+30 samples at VDDL 1.62 V 5.14 ns at sf_cold and 8.64 ns at ss_cold. With the former two
+cycles, one 5 ns cycle less, these sizes would leave about 0.1 ns at sf_cold (an
+estimate, not run). Fast mode: 4.58 ns or more nominal. The original PMOS with the wider
+NMOS stacks and four cycles of set-up still gave -7.58 ns at sf_cold over 30 samples, so
+the PMOS had to grow. The controller bench's phase table follows the RTL (three cycles),
+and the column, access and slice benches take the same phases. The drawn slice grew from
+596.35 to 613.15 um2 (rk_slice.area_um2), in the write driver's band. The clean-clone CI
+of 1031002 (2026-12-26) gave the same figures, and over 30 samples 5.06 ns at sf_cold
+with VDDL 1.98 V, 9.53 ns at fs, 0 C, and 4.71 ns in the fast mode, with no read error
+in the column benches.
 
 ## Record: a clean-clone CI killed by runs beside it
 The clean-clone CI of 95fa599 started at 12:16 on 2026-12-25 was lost at a machine restart;
